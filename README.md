@@ -1,0 +1,49 @@
+# saffron-phase
+
+saffron-phase is a four-phase sinusoidal excitation source for a duty-cycled lock-in impedance front end, on IHP SG13G2 with sg13_hv devices and one 3.3 V supply. The block, vdta_osc, is the single z-copy VDTA oscillator of Herencsar et al. ("New Compact VM Four-Phase Oscillator Employing Only Single Z-Copy VDTA and All Grounded Passive Elements"), with two grounded capacitors and three grounded resistors. A Python sizing tool will size it from the non-ideal characteristic equation (5) of the paper's section III.
+
+## The oscillator
+
+The ZC-VDTA is two transconductors. gm1 takes the difference of node 1 (v+) and node 2 (v-) and drives z into node 1 and its copy zc into node 3. gm2 takes node 1 and drives x+ into node 2 and x- into node 4. R1 and C1 load node 1, C2 integrates the x+ current at node 2, R2 loads node 3 and R3 node 4. The loop oscillates when gm1 R1 is at least one, at f0 = sqrt(gm1 gm2 / (C1 C2)) / 2 pi, and itune sets gm2 and so tunes f0.
+
+We keep the paper's topology and its characteristic equation (2), but the z copy is made positive. With the paper's negative copy, node 3 sits at 180 + atan(w C1 R1) degrees from node 1, between the phases of nodes 2 and 4, and the four outputs are not in quadrature. With a positive copy, node 3 leads node 1 by atan(k) with k = w C1 R1, which is close to 90 degrees for a large k. k is also the ratio |Vo2| / |Vo1|, so Vo1 is the small output.
+
+| Output | Node | Phase (deg) |
+|---|---|---|
+| vo1 | 1 (v+, z) | 0 |
+| vo2 | 2 (v-, x+) | -90 |
+| vo3 | 4 (x-) | -180 |
+| vo4 | 3 (zc) | -270 |
+
+The first cut is described in docs/first-cut.md, with its hand calculation and its operating points.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 3.3 V +-10 % and ground |
+| en | input | high runs the oscillator, low powers it down |
+| iref | input | 5 uA bias reference, sunk by the block, opened when en is low |
+| itune | input | gm2 bias, 0.2 uA to 12 uA in the first cut, opened when en is low |
+| vo1 to vo4 | output | the four phases, each specified with a 50 fF load |
+
+## Building and testing
+
+    make        # the layout, build/gds/vdta_osc.gds, from layout/vdta_osc.py and design/vdta_osc.spice
+    make test   # the Python tests, then signoff run signoff/vdta_osc.toml
+
+The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make test` installs pytest into build/venv, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
+
+While designing, `signoff sim signoff/vdta_osc.toml osc --schematic` runs the transient at both ends of the itune range on the schematic, and the bench op prints the operating point and the saturation margins.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| design/ | the hand-written schematic netlist vdta_osc.spice, which LVS compares |
+| layout/ | the KLayout Python generator of the whole block |
+| benches/ | ngspice decks |
+| sizing/ | the Python package, for now the first-cut hand calculation |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests |
+| docs/ | design notes and the review table |
