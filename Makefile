@@ -10,7 +10,7 @@ all: gds
 
 gds: $(GDS)
 
-$(GDS): layout/vdta_osc.py design/vdta_osc.spice
+$(GDS): layout/vdta_osc.py layout/floorplan.py design/vdta_osc.spice
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/vdta_osc.py -rd netlist=design/vdta_osc.spice -rd output=$@
 

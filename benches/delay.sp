@@ -1,5 +1,6 @@
 * vdta_osc transconductor delays and node 2 load from the AC response, nodes 1 and 2 held at vdd/2
-.param iref_nom=5u itune_mid=3u itune_high=12u
+.include "$ROOT/design/operating.sp"
+.param itune_mid=3u
 .csparam itune_high={itune_high}
 
 Vdd vdd 0 {vdd}
@@ -20,7 +21,7 @@ ac lin 3 1k 4meg
 let g1 = -i(Vh1)
 let y2 = -i(Vh2)
 let gm1_us = mag(g1[2]) * 1e6
-let tau1_ps = -(ph(g1[2]) - ph(g1[0])) / (2 * pi * 4e6) * 1e12
+let tau1_ps = -ph(g1[2] / g1[0]) / (2 * pi * 4e6) * 1e12
 let r_vx_mohm = 1 / real(y2[2]) / 1e6
 let c2_par_ff = imag(y2[2]) / (2 * pi * 4e6) * 1e15
 print gm1_us tau1_ps r_vx_mohm c2_par_ff
@@ -36,7 +37,7 @@ alter Vh2 ac = 0
 ac lin 3 1k 4meg
 let g2 = -i(Vh2)
 let gm2_us = mag(g2[2]) * 1e6
-let tau2_ps = -(ph(g2[2]) - ph(g2[0])) / (2 * pi * 4e6) * 1e12
+let tau2_ps = -ph(g2[2] / g2[0]) / (2 * pi * 4e6) * 1e12
 print gm2_us tau2_ps
 
 * gm2 at the top of the itune range, at 8 MHz
@@ -44,7 +45,7 @@ alter Itune dc = itune_high
 ac lin 3 1k 8meg
 let g2 = -i(Vh2)
 let gm2_top_us = mag(g2[2]) * 1e6
-let tau2_top_ps = -(ph(g2[2]) - ph(g2[0])) / (2 * pi * 8e6) * 1e12
+let tau2_top_ps = -ph(g2[2] / g2[0]) / (2 * pi * 8e6) * 1e12
 print gm2_top_us tau2_top_ps
 
 * gm1 at 8 MHz, itune at the top
@@ -52,7 +53,7 @@ alter Vh1 ac = 0
 alter Vh2 ac = 1
 ac lin 3 1k 8meg
 let g1 = -i(Vh1)
-let tau1_top_ps = -(ph(g1[2]) - ph(g1[0])) / (2 * pi * 8e6) * 1e12
+let tau1_top_ps = -ph(g1[2] / g1[0]) / (2 * pi * 8e6) * 1e12
 print tau1_top_ps
 .endc
 .end

@@ -1,5 +1,5 @@
 * vdta_osc operating point with nodes 1 and 2 held at vdd/2, itune at its top
-.param iref_nom=5u itune_high=12u
+.include "$ROOT/design/operating.sp"
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -42,7 +42,8 @@ let m_casc2 = @n.x1.xmncp.nsg13_hv_nmos[vds] - @n.x1.xmncp.nsg13_hv_nmos[vdss]
 let m_load2 = abs(@n.x1.xmpkp.nsg13_hv_pmos[vds]) - abs(@n.x1.xmpkp.nsg13_hv_pmos[vdss])
 let m_pcas2 = abs(@n.x1.xmpcp.nsg13_hv_pmos[vds]) - abs(@n.x1.xmpcp.nsg13_hv_pmos[vdss])
 let m_cascx = @n.x1.xmncx.nsg13_hv_nmos[vds] - @n.x1.xmncx.nsg13_hv_nmos[vdss]
-print m_tail1 m_pair1 m_fold m_casc1 m_load1 m_pcas1 m_tail2 m_pair2 m_casc2 m_load2 m_pcas2 m_cascx
+let m_pcasx = abs(@n.x1.xmpcx.nsg13_hv_pmos[vds]) - abs(@n.x1.xmpcx.nsg13_hv_pmos[vdss])
+print m_tail1 m_pair1 m_fold m_casc1 m_load1 m_pcas1 m_tail2 m_pair2 m_casc2 m_load2 m_pcas2 m_cascx m_pcasx
 
 * node 2 swing window, where the x+ cascodes stay saturated
 let vo2_min_v = vbn_v - @n.x1.xmncp.nsg13_hv_nmos[vgs] + @n.x1.xmncp.nsg13_hv_nmos[vdss]

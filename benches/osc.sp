@@ -1,5 +1,5 @@
 * vdta_osc first-cut transient at both ends of the itune range
-.param itune_low=0.2u itune_high=12u iref_nom=5u
+.include "$ROOT/design/operating.sp"
 .csparam itune_high={itune_high}
 
 Vdd vdd 0 {vdd}
@@ -30,15 +30,15 @@ print f_low_mhz vo2_pp_low_v idd_low_ua
 
 * high end
 alter Itune dc = itune_high
-tran 1n 12u uic
-meas tran vo2_hi max v(vo2) from=6u to=12u
-meas tran vo2_lo min v(vo2) from=6u to=12u
+tran 1n 20u uic
+meas tran vo2_hi max v(vo2) from=14u to=20u
+meas tran vo2_lo min v(vo2) from=14u to=20u
 let vo2_mid = (vo2_hi + vo2_lo) / 2
-meas tran ta when v(vo2)=vo2_mid rise=2 from=6u
-meas tran tb when v(vo2)=vo2_mid rise=22 from=6u
+meas tran ta when v(vo2)=vo2_mid rise=2 from=14u
+meas tran tb when v(vo2)=vo2_mid rise=22 from=14u
 let f_high_mhz = 20 / (tb - ta) / 1e6
 let vo2_pp_high_v = vo2_hi - vo2_lo
-meas tran idd_high avg i(Vdd) from=6u to=12u
+meas tran idd_high avg i(Vdd) from=14u to=20u
 let idd_high_ua = -idd_high * 1e6
 print f_high_mhz vo2_pp_high_v idd_high_ua
 .endc

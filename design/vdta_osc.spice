@@ -87,66 +87,65 @@ XCBP vbp vss cap_cmim w=26u l=26u
 XCBN vbn vss cap_cmim w=26u l=26u
 XCBF vbf vss cap_cmim w=26u l=26u
 
-* vcm buffers: one OTA and NMOS follower for each return
-XMNOT1 ot1 nb vss vss sg13_hv_nmos w=4u l=2u ng=2
-XMNOP1 om1 vref ot1 vss sg13_hv_nmos w=8u l=1u ng=2
-XMNON1 gv1 vcm1 ot1 vss sg13_hv_nmos w=8u l=1u ng=2
-XMPOD1 om1 om1 vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMPOM1 gv1 om1 vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMPUO1 om1 en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMPDG1 gv1 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XCC1 gv1 vss cap_cmim w=26u l=26u
-XMNF1 vdd gv1 vcm1 vss sg13_hv_nmos w=80u l=1u ng=20
+* vcm buffer: OTA around a replica follower, then RC-filtered followers for each return
+XMNOT ot nb vss vss sg13_hv_nmos w=4u l=2u ng=2
+XMNOP om vref ot vss sg13_hv_nmos w=8u l=1u ng=2
+XMNON gv vcm0 ot vss sg13_hv_nmos w=8u l=1u ng=2
+XMPOD om om vdd vdd sg13_hv_pmos w=4u l=2u ng=2
+XMPOM gv om vdd vdd sg13_hv_pmos w=4u l=2u ng=2
+XMPUO om en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMPDG gv enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XCC gv vss cap_cmim w=26u l=26u
+XMNF0 vdd gv vcm0 vss sg13_hv_nmos w=20u l=1u ng=5
+XMNS0 vcm0 nb vss vss sg13_hv_nmos w=10u l=2u ng=5
+XCD0 vcm0 vss cap_cmim w=26u l=26u
+
+XRG1 gv g1 vss rhigh w=0.5u l=37u
+XCG1 g1 vss cap_cmim w=26u l=26u
+XMPDG1 g1 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMNF1 vdd g1 vcm1 vss sg13_hv_nmos w=80u l=1u ng=20
 XMNS1 vcm1 nb vss vss sg13_hv_nmos w=40u l=2u ng=20
-XMNOT2 ot2 nb vss vss sg13_hv_nmos w=4u l=2u ng=2
-XMNOP2 om2 vref ot2 vss sg13_hv_nmos w=8u l=1u ng=2
-XMNON2 gv2 vcm2 ot2 vss sg13_hv_nmos w=8u l=1u ng=2
-XMPOD2 om2 om2 vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMPOM2 gv2 om2 vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMPUO2 om2 en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMPDG2 gv2 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XCC2 gv2 vss cap_cmim w=26u l=26u
-XMNF2 vdd gv2 vcm2 vss sg13_hv_nmos w=20u l=1u ng=5
-XMNS2 vcm2 nb vss vss sg13_hv_nmos w=10u l=2u ng=5
-XMNOT3 ot3 nb vss vss sg13_hv_nmos w=4u l=2u ng=2
-XMNOP3 om3 vref ot3 vss sg13_hv_nmos w=8u l=1u ng=2
-XMNON3 gv3 vcm3 ot3 vss sg13_hv_nmos w=8u l=1u ng=2
-XMPOD3 om3 om3 vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMPOM3 gv3 om3 vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMPUO3 om3 en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-XMPDG3 gv3 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XCC3 gv3 vss cap_cmim w=26u l=26u
-XMNF3 vdd gv3 vcm3 vss sg13_hv_nmos w=40u l=1u ng=10
-XMNS3 vcm3 nb vss vss sg13_hv_nmos w=10u l=2u ng=5
 XCD vcm1 vss cap_cmim w=36.5u l=36.5u
+
+XRG2 gv g2 vss rhigh w=0.5u l=37u
+XCG2 g2 vss cap_cmim w=26u l=26u
+XMPDG2 g2 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMNF2 vdd g2 vcm2 vss sg13_hv_nmos w=20u l=1u ng=5
+XMNS2 vcm2 nb vss vss sg13_hv_nmos w=10u l=2u ng=5
+
+XRG3 gv g3 vss rhigh w=0.5u l=37u
+XCG3 g3 vss cap_cmim w=26u l=26u
+XMPDG3 g3 enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMNF3 vdd g3 vcm3 vss sg13_hv_nmos w=40u l=1u ng=10
+XMNS3 vcm3 nb vss vss sg13_hv_nmos w=20u l=2u ng=10
 
 * gm1 input followers, so that the pair tail does not couple node 2 into node 1
 XMFP vdd vo1 bp vss sg13_hv_nmos w=4u l=0.5u ng=1
-XMNFP bp nb vss vss sg13_hv_nmos w=4u l=2u ng=2
+XMNFP bp nb vss vss sg13_hv_nmos w=8u l=2u ng=4
 XMFM vdd vo2 bm vss sg13_hv_nmos w=4u l=0.5u ng=1
-XMNFM bm nb vss vss sg13_hv_nmos w=4u l=2u ng=2
+XMNFM bm nb vss vss sg13_hv_nmos w=8u l=2u ng=4
 
 * gm1: PMOS pair, z folded into node 1
-XMPTA ta pb vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMQ1A1 vss bp ta ta sg13_hv_pmos w=1u l=0.5u ng=1
-XMQ2A1 fa bm ta ta sg13_hv_pmos w=1u l=0.5u ng=1
-XMQ2A2 fa bm ta ta sg13_hv_pmos w=1u l=0.5u ng=1
-XMQ1A2 vss bp ta ta sg13_hv_pmos w=1u l=0.5u ng=1
-XMNSA fa nb vss vss sg13_hv_nmos w=4u l=2u ng=2
-XMNCA vo1 vbf fa vss sg13_hv_nmos w=4u l=0.5u ng=1
-XMPLA la pb vdd vdd sg13_hv_pmos w=6u l=2u ng=3
-XMPCA vo1 vbp la vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMPTA ta pb vdd vdd sg13_hv_pmos w=12u l=2u ng=6
+XMQ1A1 vss bp ta ta sg13_hv_pmos w=3u l=0.5u ng=1
+XMQ2A1 fa bm ta ta sg13_hv_pmos w=3u l=0.5u ng=1
+XMQ2A2 fa bm ta ta sg13_hv_pmos w=3u l=0.5u ng=1
+XMQ1A2 vss bp ta ta sg13_hv_pmos w=3u l=0.5u ng=1
+XMNSA fa nb vss vss sg13_hv_nmos w=12u l=2u ng=6
+XMNCA vo1 vbf fa vss sg13_hv_nmos w=12u l=0.5u ng=2
+XMPLA la pb vdd vdd sg13_hv_pmos w=18u l=2u ng=9
+XMPCA vo1 vbp la vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * gm1 copy: second PMOS pair, zc folded into node 3
-XMPTB tb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=2
-XMQ1B1 vss bp tb tb sg13_hv_pmos w=1u l=0.5u ng=1
-XMQ2B1 fb bm tb tb sg13_hv_pmos w=1u l=0.5u ng=1
-XMQ2B2 fb bm tb tb sg13_hv_pmos w=1u l=0.5u ng=1
-XMQ1B2 vss bp tb tb sg13_hv_pmos w=1u l=0.5u ng=1
-XMNSB fb nb vss vss sg13_hv_nmos w=4u l=2u ng=2
-XMNCB vo4 vbf fb vss sg13_hv_nmos w=4u l=0.5u ng=1
-XMPLB lb pb vdd vdd sg13_hv_pmos w=6u l=2u ng=3
-XMPCB vo4 vbp lb vdd sg13_hv_pmos w=4u l=0.5u ng=1
+XMPTB tb pb vdd vdd sg13_hv_pmos w=12u l=2u ng=6
+XMQ1B1 vss bp tb tb sg13_hv_pmos w=3u l=0.5u ng=1
+XMQ2B1 fb bm tb tb sg13_hv_pmos w=3u l=0.5u ng=1
+XMQ2B2 fb bm tb tb sg13_hv_pmos w=3u l=0.5u ng=1
+XMQ1B2 vss bp tb tb sg13_hv_pmos w=3u l=0.5u ng=1
+XMNSB fb nb vss vss sg13_hv_nmos w=12u l=2u ng=6
+XMNCB vo4 vbf fb vss sg13_hv_nmos w=12u l=0.5u ng=2
+XMPLB lb pb vdd vdd sg13_hv_pmos w=18u l=2u ng=9
+XMPCB vo4 vbp lb vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * itune input, switch and references
 XMSWT itune en nt vss sg13_hv_nmos w=10u l=0.5u ng=1
@@ -166,23 +165,25 @@ XMNB2 db vcm1 t2 vss sg13_hv_nmos w=50u l=0.5u ng=5
 XMNA2 da vo1 t2 vss sg13_hv_nmos w=50u l=0.5u ng=5
 XMNCX vo3 vbn da vss sg13_hv_nmos w=50u l=0.5u ng=5
 XMNCP vo2 vbn db vss sg13_hv_nmos w=50u l=0.5u ng=5
+XMPKX kx pt vdd vdd sg13_hv_pmos w=180u l=2u ng=18
 XMPKP kp pt vdd vdd sg13_hv_pmos w=200u l=2u ng=20
+XMPCX vo3 vbp kx vdd sg13_hv_pmos w=100u l=0.5u ng=10
 XMPCP vo2 vbp kp vdd sg13_hv_pmos w=100u l=0.5u ng=10
 
 * passives: R1 in ten rppd segments, C1 and C2 in cmim
-XR1S1 vo1 r1a vss rppd w=0.5u l=108u
-XR1S2 r1a r1b vss rppd w=0.5u l=108u
-XR1S3 r1b r1c vss rppd w=0.5u l=108u
-XR1S4 r1c r1d vss rppd w=0.5u l=108u
-XR1S5 r1d r1e vss rppd w=0.5u l=108u
-XR1S6 r1e r1f vss rppd w=0.5u l=108u
-XR1S7 r1f r1g vss rppd w=0.5u l=108u
-XR1S8 r1g r1h vss rppd w=0.5u l=108u
-XR1S9 r1h r1i vss rppd w=0.5u l=108u
-XR1S10 r1i vcm1 vss rppd w=0.5u l=108u
+XR1S1 vo1 r1a vss rppd w=0.5u l=36u
+XR1S2 r1a r1b vss rppd w=0.5u l=36u
+XR1S3 r1b r1c vss rppd w=0.5u l=36u
+XR1S4 r1c r1d vss rppd w=0.5u l=36u
+XR1S5 r1d r1e vss rppd w=0.5u l=36u
+XR1S6 r1e r1f vss rppd w=0.5u l=36u
+XR1S7 r1f r1g vss rppd w=0.5u l=36u
+XR1S8 r1g r1h vss rppd w=0.5u l=36u
+XR1S9 r1h r1i vss rppd w=0.5u l=36u
+XR1S10 r1i vcm1 vss rppd w=0.5u l=36u
 XR2 vo4 vcm2 vss rppd w=1u l=15u
 XR3 vo3 vcm3 vss rppd w=1u l=7.5u
-XC1 vo1 vss cap_cmim w=36.5u l=36.5u
+XC1 vo1 vss cap_cmim w=63.2u l=63.2u
 XC2 vo2 vss cap_cmim w=7u l=7u
 
 .ends vdta_osc

@@ -15,15 +15,15 @@ C_LOAD = 50e-15
 
 # passives as drawn
 R1_SEGMENTS = 10
-R1_SEGMENT_SQUARES = 108 / 0.506  # rppd l = 108 um, w = 0.5 um plus its 6 nm bias
-C1_DRAWN = 36.5 * 36.5 * 1.5e-15 + 4 * 36.5 * 40e-18
+R1_SEGMENT_SQUARES = 36 / 0.506  # rppd l = 36 um, w = 0.5 um plus its 6 nm bias
+C1_DRAWN = 63.2 * 63.2 * 1.5e-15 + 4 * 63.2 * 40e-18
 C2_DRAWN = 7 * 7 * 1.5e-15 + 4 * 7 * 40e-18
 C2_PARASITIC = 61e-15  # node 2 inside the block less C2, delay bench at tt
 R2 = 4e3
 R3 = 2e3
 
 # read off the kit at the tt operating point with itune at its top, 12 uA
-GM2_HIGH = 0.91e-3  # half of the side gm of the NMOS pair
+GM2_HIGH = 0.87e-3  # delay bench, tt
 TAU2_HIGH = 65e-12  # (Cgs of the x+ cascode + pair drain) / gm of the cascode
 ITUNE_HIGH = 12e-6
 
@@ -127,12 +127,12 @@ def f0_high_hand():
 
 # fast corner at 4 MHz (itune 3 uA), from the delay bench on the schematic
 FAST_4MHZ = {
-    "r_vx": 5.48e6,
-    "c2_total": 129e-15 + C_LOAD,
-    "tau1": 260e-12,
-    "tau2": 661e-12,
-    "z_f2": 7.73e3,
-    "z_f3": 1.65e3,
+    "r_vx": 4.09e6,
+    "c2_total": 130e-15 + C_LOAD,
+    "tau1": 21e-12,
+    "tau2": 865e-12,
+    "z_f2": 8.25e3,
+    "z_f3": 3.24e3,
     "c3": C_LOAD + 5e-15,
     "c4": C_LOAD + 30e-15,
 }

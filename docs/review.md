@@ -11,7 +11,7 @@ Each finding of the design review of the architecture, with the test or run of t
 | R5 | A silent fallback from Hdl21 to plain netlists | Step 4, with the emitter. |
 | R6 | Passives returned to vss leave no headroom | docs/first-cut.md, operating point and headroom: R1, R2 and R3 return to three buffered vcm nets, and the op bench prints every headroom-setting node and margin at the three corners. |
 | R7 | The f0 prediction compares 4 MHz with 4 MHz | Steps 3 and 5, with the predictor and the start-up bench. |
-| R8 | k = 30 cannot meet phase, start-up and 400 uA together | docs/first-cut.md, supply current and output amplitudes: k = 28 at tt, 276 uA by hand at 8 MHz at the slow corner, 341 uA from the op bench at the top of the itune range, and the four amplitudes. |
+| R8 | k = 30 cannot meet phase, start-up and 400 uA together | docs/first-cut.md, supply current and output amplitudes: k = 28 at tt, 276 uA by hand at 8 MHz at the slow corner, 324 to 339 uA from the op bench at the top of the itune range, and the four amplitudes. |
 | R9 | Loop delay, multiplied by k, caps f0 | docs/first-cut.md, loop delays: the delay bench measures tau1 and tau2 at each corner, sizing/firstcut.py gives the delay-limited f0 and is tested against the review's ideal runs (tests/test_firstcut.py). The tuning bench at the slow corner comes next. |
 | R10 | The steady bench started at the settled AGC value never oscillates | Step 6, with the steady bench. |
 | R11 | CI time | docs/budget.md comes with the tuning bench. .ci/run prints its wall time and the number of cores. |
