@@ -1,7 +1,8 @@
-* vdta_osc transconductor delays and node 2 load from the AC response, nodes 1 and 2 held at vdd/2
+* vdta_osc transconductor delays and output loads from the AC response, every output held at vdd/2
 .include "$ROOT/design/operating.sp"
 .param itune_mid=3u
 .csparam itune_high={itune_high}
+.csparam itune_mid={itune_mid}
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -10,8 +11,8 @@ Itune vdd itune {itune_mid}
 X1 vdd 0 en iref itune vo1 vo2 vo3 vo4 vdta_osc
 Vh1 vo1 0 dc {vdd/2} ac 0
 Vh2 vo2 0 dc {vdd/2} ac 1
-Cl3 vo3 0 50f
-Cl4 vo4 0 50f
+Vh3 vo3 0 dc {vdd/2} ac 0
+Vh4 vo4 0 dc {vdd/2} ac 0
 
 .control
 * ngspice gives one point for lin 2, so three points from 1 kHz to 4 MHz
@@ -25,11 +26,6 @@ let tau1_ps = -ph(g1[2] / g1[0]) / (2 * pi * 4e6) * 1e12
 let r_vx_mohm = 1 / real(y2[2]) / 1e6
 let c2_par_ff = imag(y2[2]) / (2 * pi * 4e6) * 1e15
 print gm1_us tau1_ps r_vx_mohm c2_par_ff
-
-* follower output impedance on the R2 and R3 returns
-let z_f2_kohm = 1 / (@n.x1.xmnf2.nsg13_hv_nmos[gm] + @n.x1.xmnf2.nsg13_hv_nmos[gmb]) / 1e3
-let z_f3_kohm = 1 / (@n.x1.xmnf3.nsg13_hv_nmos[gm] + @n.x1.xmnf3.nsg13_hv_nmos[gmb]) / 1e3
-print z_f2_kohm z_f3_kohm
 
 * gm2, driven from node 1, itune near 4 MHz
 alter Vh1 ac = 1
@@ -55,5 +51,18 @@ ac lin 3 1k 8meg
 let g1 = -i(Vh1)
 let tau1_top_ps = -ph(g1[2] / g1[0]) / (2 * pi * 8e6) * 1e12
 print tau1_top_ps
+
+* follower output resistance on the R2 and R3 returns, driven through them
+alter Itune dc = itune_mid
+alter Vh2 ac = 0
+alter Vh4 ac = 1
+ac lin 3 1k 4meg
+let z_f2_kohm = mag(v(x1.vcm2)[2] / i(Vh4)[2]) / 1e3
+print z_f2_kohm
+alter Vh4 ac = 0
+alter Vh3 ac = 1
+ac lin 3 1k 4meg
+let z_f3_kohm = mag(v(x1.vcm3)[2] / i(Vh3)[2]) / 1e3
+print z_f3_kohm
 .endc
 .end

@@ -18,7 +18,7 @@ R1_SEGMENTS = 10
 R1_SEGMENT_SQUARES = 36 / 0.506  # rppd l = 36 um, w = 0.5 um plus its 6 nm bias
 C1_DRAWN = 63.2 * 63.2 * 1.5e-15 + 4 * 63.2 * 40e-18
 C2_DRAWN = 7 * 7 * 1.5e-15 + 4 * 7 * 40e-18
-C2_PARASITIC = 61e-15  # node 2 inside the block less C2, delay bench at tt
+C2_PARASITIC = 59e-15  # node 2 inside the block less C2, delay bench at tt
 R2 = 4e3
 R3 = 2e3
 
@@ -125,14 +125,14 @@ def f0_high_hand():
     return f0_delayed(GM2_HIGH, r1(corner), c1(corner), c2_total(corner), TAU2_HIGH)
 
 
-# fast corner at 4 MHz (itune 3 uA), from the delay bench on the schematic
+# fast corner at 4 MHz (itune 3 uA), from the delay bench on the schematic; tau1 read -1 ps
 FAST_4MHZ = {
-    "r_vx": 4.09e6,
-    "c2_total": 130e-15 + C_LOAD,
-    "tau1": 21e-12,
-    "tau2": 865e-12,
-    "z_f2": 8.25e3,
-    "z_f3": 3.24e3,
+    "r_vx": 4.01e6,
+    "c2_total": 127e-15 + C_LOAD,
+    "tau1": 0.0,
+    "tau2": 627e-12,
+    "z_f2": 7.92e3,
+    "z_f3": 4.06e3,
     "c3": C_LOAD + 5e-15,
     "c4": C_LOAD + 30e-15,
 }
@@ -171,6 +171,18 @@ def phase_steps(figures=FAST_4MHZ, corner=CORNERS["fast"], f=F_PHASE):
         step = math.degrees(phases[index] - phases[(index + 1) % 4]) % 360
         steps.append(step)
     return steps
+
+
+# branch currents of the first cut, pins included: iref-derived branches, then multiples of itune
+FIXED_CURRENT = 1e-6 + 4.6e-6 + 2e-6 + 40e-6 + 8e-6 + 15e-6 + 5e-6
+ITUNE_MULTIPLE = 20 + 1 + 1
+
+
+def supply_current(itune):
+    """Hand sum of the supply current with the iref and itune pin currents."""
+    if itune < 0:
+        raise ValueError("itune must not be negative")
+    return FIXED_CURRENT + ITUNE_MULTIPLE * itune
 
 
 def report():

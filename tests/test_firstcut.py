@@ -91,3 +91,10 @@ def test_phase_steps_delay_sense():
     figures["tau2"], figures["r_vx"] = 0.0, 5e6
     lead = fc.loss_phase_deg(4e6, 0.2e-12, 5e6)
     assert fc.phase_steps(figures, fc.CORNERS["tt"])[0] == pytest.approx(90.0 - lead)
+
+
+def test_supply_hand_sum():
+    assert fc.supply_current(0) == pytest.approx(75.6e-6)
+    assert fc.supply_current(12e-6) == pytest.approx(339.6e-6)
+    with pytest.raises(ValueError):
+        fc.supply_current(-1e-6)

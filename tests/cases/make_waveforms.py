@@ -1,0 +1,42 @@
+"""Writes the guard's test waveforms in ngspice wrdata form (time, value pairs)."""
+
+import math
+from pathlib import Path
+
+HERE = Path(__file__).parent
+PERIOD = 1e-6
+CYCLES = 20
+OFFSET = 1.65
+EXPECTED = 0.35
+STEPS = 40
+
+
+def write(name, envelope, clip=None):
+    lines = []
+    count = CYCLES * STEPS + STEPS // 4
+    for step in range(count + 1):
+        t = step * PERIOD / STEPS
+        v = envelope(t / PERIOD) * math.sin(2 * math.pi * t / PERIOD)
+        if clip is not None:
+            v = max(-clip, min(clip, v))
+        lines.append(f"{t:.9e} {OFFSET + v:.9e}")
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
+def linear(drift):
+    # per-cycle amplitude a_i = A (1 + s (i + 0.5)); over the last ten cycles (a_19 - a_10) / mean = drift
+    slope = drift / (9 - drift * (CYCLES - 5))
+    return lambda cycles: EXPECTED * (1 + slope * cycles)
+
+
+write("settled.txt", lambda cycles: EXPECTED)
+write("drift_1p9.txt", linear(0.019))
+write("drift_2p1.txt", linear(0.021))
+write("drift_minus_2p1.txt", linear(-0.021))
+write("amplitude_0p51.txt", lambda cycles: 0.51 * EXPECTED)
+write("amplitude_0p49.txt", lambda cycles: 0.49 * EXPECTED)
+write("dying.txt", lambda cycles: EXPECTED * math.exp(-0.05 * cycles))
+write("growing.txt", lambda cycles: 0.2 * EXPECTED * math.exp(0.05 * cycles))
+write("clipped.txt", lambda cycles: 2 * EXPECTED, clip=EXPECTED)
+(HERE / "garbled.txt").write_text("0.0 1.65\n1e-8 1.66\n2e-8 volts\n")
+(HERE / "three_columns.txt").write_text("0.0 1.65 0.0\n1e-8 1.66 1e-8\n2e-8 1.67 2e-8\n")

@@ -34,7 +34,7 @@ The first cut is described in docs/first-cut.md, with its hand calculation and i
 
 The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make test` installs pytest into build/venv, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
 
-While designing, `signoff sim signoff/vdta_osc.toml osc --schematic` runs the transient at both ends of the itune range on the schematic, and the bench op prints the operating point and the saturation margins.
+While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor.
 
 ## Layout
 

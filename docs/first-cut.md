@@ -48,36 +48,36 @@ The formulas are in sizing/firstcut.py and are tested in tests/test_firstcut.py.
 
 ### k at each corner
 
-rppd moves by +-10 % and cmim by +-10 %, so k = w C1 R1 at 4 MHz is 0.81 of typical at the fast corner and 1.21 at the slow one. C2' is C2 plus the 50 fF load plus 61 fF of node 2 inside the block, read from the delay bench at tt.
+rppd moves by +-10 % and cmim by +-10 %, so k = w C1 R1 at 4 MHz is 0.81 of typical at the fast corner and 1.21 at the slow one. C2' is C2 plus the 50 fF load plus 59 fF of node 2 inside the block, read from the delay bench on the schematic at tt.
 
 | Corner | R1 (kOhm) | C1 (pF) | C2' (fF) | k at 4 MHz | atan(1/k) (deg) |
 |---|---|---|---|---|---|
-| tt | 185 | 6.00 | 186 | 27.9 | 2.05 |
-| slow | 203 | 6.60 | 193 | 33.8 | 1.70 |
-| fast | 166 | 5.40 | 178 | 22.6 | 2.53 |
+| tt | 185 | 6.00 | 184 | 27.9 | 2.05 |
+| slow | 203 | 6.60 | 191 | 33.8 | 1.70 |
+| fast | 166 | 5.40 | 176 | 22.6 | 2.53 |
 
 k at the fast corner is 22.6, above the 19.1 that the k term alone needs for the specification's 3 degrees.
 
 ### Phase budget at 4 MHz, fast corner
 
-The terms use the delay bench at the fast corner with itune = 3 uA: R_vx = 4.09 MOhm, tau1 = 21 ps, tau2 = 865 ps, and follower output resistances of 8.25 kOhm (vcm2) and 3.24 kOhm (vcm3). Node 3 and node 4 are taken as the 50 fF load plus 5 fF and 30 fF of drains.
+The terms use the delay bench on the schematic at the fast corner with itune = 3 uA: R_vx = 4.01 MOhm, tau1 = 0 (it reads -1 ps), tau2 = 627 ps, and follower output resistances of 7.92 kOhm (vcm2) and 4.06 kOhm (vcm3). Node 3 and node 4 are taken as the 50 fF load plus 5 fF and 30 fF of drains.
 
 | Term | Steps it moves | Size (deg) |
 |---|---|---|
 | k = w C1 R1 | vo3-vo4, vo4-vo1 | 2.53 |
-| node 3 pole, R2 and its follower | vo3-vo4, vo4-vo1 | 0.97 |
-| zc delay (as gm1) | vo3-vo4, vo4-vo1 | 0.03 |
-| node 2 loss R_vx | vo1-vo2, vo2-vo3 | 3.09 |
-| x+ delay of gm2 | vo1-vo2, vo2-vo3 | 1.25 |
-| node 4 pole, R3 and its follower | vo2-vo3, vo3-vo4 | 0.60 |
+| node 3 pole, R2 and its follower | vo3-vo4, vo4-vo1 | 0.94 |
+| zc delay (as gm1) | vo3-vo4, vo4-vo1 | 0.00 |
+| node 2 loss R_vx | vo1-vo2, vo2-vo3 | 3.21 |
+| x+ delay of gm2 | vo1-vo2, vo2-vo3 | 0.90 |
+| node 4 pole, R3 and its follower | vo2-vo3, vo3-vo4 | 0.70 |
 
 Combined with their signs, the four steps are:
 
 | Step | vo1-vo2 | vo2-vo3 | vo3-vo4 | vo4-vo1 |
 |---|---|---|---|---|
-| fast, 4 MHz (deg) | 88.15 | 93.70 | 89.84 | 88.31 |
+| fast, 4 MHz (deg) | 87.69 | 93.91 | 89.57 | 88.83 |
 
-The worst step is 3.7 degrees from 90 before mismatch, so the first cut misses the phase row by hand at the fast corner. The node 2 loss is the largest term after k. R_vx must rise to tens of megaohms (longer x+ cascodes and loads) before the row can be met, and mismatch is not estimated yet. A schematic transient at tt with itune = 2.5 uA (5.6 MHz), with the fundamental of each output taken over its last whole cycles, gave steps of 89.7, 92.9, 90.3 and 87.2 degrees.
+The worst step is 3.9 degrees from 90 before mismatch, so the first cut misses the phase row by hand at the fast corner. The node 2 loss is the largest term after k. R_vx must rise to tens of megaohms (longer x+ cascodes and loads) before the row can be met, and mismatch is not estimated yet. A schematic transient at tt with itune = 2.5 uA (5.6 MHz), with the fundamental of each output taken over its last whole cycles, gave steps of 89.7, 92.9, 90.3 and 87.2 degrees.
 
 ### Supply current
 
@@ -97,7 +97,7 @@ Every bias current except gm2 comes from iref. In the benches the iref and itune
 | itune pin | itune |
 | total | 75.6 uA + 22 itune |
 
-8 MHz at the slow corner needs gm2 = 0.66 mS with no delay (R1 C1 = 1.34 us, C2' = 193 fF). With gm / ID = 13 for the pair at that corner, that is 100 uA a side, itune = 10 uA and a total of 296 uA, against the specification's 400 uA. At the top of the first-cut range, itune = 12 uA, the hand sum is 340 uA, and the op bench reads 351, 344 and 361 uA at tt, slow and fast, pin currents included. The mirrors run with more Vds than their diodes, which accounts for the 1 to 6 % difference.
+8 MHz at the slow corner needs gm2 = 0.65 mS with no delay (R1 C1 = 1.34 us, C2' = 191 fF). With gm / ID = 13 for the pair at that corner, that is 100 uA a side, itune = 10 uA and a total of 296 uA, against the specification's 400 uA. At the top of the first-cut range, itune = 12 uA, the hand sum is 340 uA, and the op bench reads 351, 344 and 361 uA at tt, slow and fast, pin currents included. The mirrors run with more Vds than their diodes, which accounts for the 1 to 6 % difference.
 
 ### Output amplitudes
 
@@ -107,8 +107,8 @@ With gm1 limiting hard at +-1.5 uA, the fundamental of the z current is 4 / pi x
 |---|---|---|
 | Vo2 | 4 / pi x I_lim x R1 | 353 mV |
 | Vo1 | Vo2 / k | 12.6 mV |
-| Vo4 | Vo2 (R2 + 8.9 kOhm) / R1 | 24.6 mV |
-| Vo3 | gm2 (R3 + 3.4 kOhm) Vo1 | 8.9 mV |
+| Vo4 | Vo2 (R2 + 8.7 kOhm) / R1 | 24.2 mV |
+| Vo3 | gm2 (R3 + 4.5 kOhm) Vo1 | 10.7 mV |
 
 The schematic transient at 5.6 MHz gave 7.3, 320, 13.7 and 20.5 mV for Vo1 to Vo4. The outputs differ widely in amplitude, as the architecture expects, and the 300 mV stretch row for Vo1 is out of reach with k near 28.
 
@@ -135,38 +135,39 @@ The gm2 pair and the x+ load are the tightest at the slow corner, with about 0.1
 
 ### Loop delays
 
-The delay bench holds nodes 1 and 2 at vdd / 2 and takes the phase of each transconductor at 4 MHz (itune = 3 uA) and at 8 MHz (itune = 12 uA) against 1 kHz.
+The delay bench holds every output at vdd / 2 and takes the phase of each transconductor at 4 MHz (itune = 3 uA) and at 8 MHz (itune = 12 uA) against 1 kHz, on the schematic and on the extracted netlist (`signoff sim signoff/vdta_osc.toml delay`, with and without --schematic).
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| gm1 (uS) | 10.5 | 8.8 | 11.8 |
-| tau1 at 4 MHz (ps) | 36 | 87 | 21 |
-| tau1 at 8 MHz, itune 12 uA (ps) | 322 | 393 | 296 |
-| gm2 at itune 3 uA (uS) | 329 | 274 | 369 |
-| tau2 at 4 MHz (ps) | 769 | 727 | 865 |
-| tau2 at 8 MHz, itune 12 uA (ps) | 384 | 356 | 447 |
-| R_vx at 4 MHz (MOhm) | 4.7 | 5.6 | 4.1 |
+| Figure | tt | slow | fast | tt, extracted | slow, extracted | fast, extracted |
+|---|---|---|---|---|---|---|
+| gm1 (uS) | 10.5 | 8.8 | 11.8 | 10.6 | 8.9 | 11.9 |
+| tau1 at 4 MHz (ps) | 14 | 62 | -1 | 153 | 259 | 115 |
+| tau1 at 8 MHz, itune 12 uA (ps) | 299 | 369 | 274 | 590 | 734 | 528 |
+| gm2 at itune 3 uA (uS) | 329 | 275 | 369 | 324 | 271 | 363 |
+| tau2 at 4 MHz (ps) | 624 | 624 | 627 | 888 | 867 | 944 |
+| tau2 at 8 MHz, itune 12 uA (ps) | 322 | 322 | 325 | 410 | 406 | 427 |
+| R_vx at 4 MHz (MOhm) | 4.9 | 6.2 | 4.0 | 7.5 | 9.8 | 5.7 |
 
-Both delays are well above the 50 ps of the plan. tau1 does not act as a fixed delay: at tt it is 36 ps at 4 MHz and 322 ps at 8 MHz, and a run at 16 MHz on an earlier version gave 490 ps. An ideal v+ buffer in place of the follower removed 110 ps of the 322 ps at 8 MHz (itune = 12 uA), and the rest comes from the v- follower and the fold, which were not split further. In tau2, diagnostic runs on an earlier version (1.1 ns at tt) traced about 0.5 ns to the ripple on vcm1, which the Cgs and Cgd of the reference-side device move by 0.3 % of Vo1 at 4 MHz, and 0.2 to 0.3 ns to the gm2 tail diode nt, which the 20 uA vcm1 follower, the 2 pF on vcm1 and the 2 pF on nt reduced. Taken as pure delays, tau1 = 393 ps and tau2 = 356 ps would cap f0 at the slow corner at 6.9 and 7.3 MHz (1 / 2 pi sqrt(R1 C1 tau) with R1 C1 = 1.34 us). The schematic transient reaches 9.0 MHz there, so these phases do not act as pure delays in the loop. The node 2 loss leads by 1 / (w^2 C2' R_vx), which is 360 ps at 8 MHz at the slow corner and cancels most of tau2. The sizing tool's predictor has to model the transconductor poles and the node losses together rather than as one delay.
+Both delays are well above the 50 ps of the plan. tau1 does not act as a fixed delay: on the schematic at tt it is 14 ps at 4 MHz and 299 ps at 8 MHz. An ideal v+ buffer in place of the follower removed 110 ps of 322 ps at 8 MHz (itune = 12 uA, in a run before nodes 3 and 4 were held), and the rest comes from the v- follower and the fold, which were not split further. In tau2, diagnostic runs on an earlier version (1.1 ns at tt) traced about 0.5 ns to the ripple on vcm1, which the Cgs and Cgd of the reference-side device move by 0.3 % of Vo1 at 4 MHz, and 0.2 to 0.3 ns to the gm2 tail diode nt, which the 20 uA vcm1 follower, the 2 pF on vcm1 and the 2 pF on nt reduced.
+
+Taken as pure delays, the schematic tau1 = 369 ps and tau2 = 322 ps would cap f0 at the slow corner at 7.1 and 7.6 MHz (1 / 2 pi sqrt(R1 C1 tau) with R1 C1 = 1.34 us), yet the schematic transient reaches 9.0 MHz there. These phases do not act as pure delays in the loop. The node 2 loss leads by 1 / (w^2 C2' R_vx), which is about 330 ps at 8 MHz at the slow corner and cancels most of tau2. The sizing tool's predictor has to model the transconductor poles and the node losses together rather than as one delay.
+
+Extraction roughly doubles tau1 at 8 MHz. The wiring from node 2 nets into node 1 nets lands on gm1's output as a current in quadrature, which reads as a phase lag of gm1: the 290 ps added at 8 MHz at tt correspond to 3 fF of C12 (gm1 times the added delay).
 
 ## Transient at both ends of the range
 
-The osc bench enables the block at 0.1 us and runs it at itune = 0.2 uA and 12 uA with the 50 fF loads. f0 is taken over 6 cycles from 22 us at the low end and over 20 cycles from 14 us at the high end, after the start-up overshoot. The extracted figures come from `signoff sim signoff/vdta_osc.toml osc` on the netlist that signoff extracts from the layout.
+The tune bench enables the block and runs it at itune = 0.2 uA and 12 uA with the 50 fF loads, and its figures pass the oscillation guard of sizing/waveform.py (docs/tuning.md). On the schematic (`signoff sim signoff/vdta_osc.toml tune --schematic`) it gave:
 
-| Corner | Netlist | f at 0.2 uA (MHz) | Vo2 p-p (V) | f at 12 uA (MHz) | Vo2 p-p (V) | Supply at 12 uA (uA) |
-|---|---|---|---|---|---|---|
-| tt | schematic | 1.65 | 0.79 | 9.25 | 0.74 | 344 |
-| slow | schematic | 1.35 | 0.85 | 8.98 | 0.51 | 337 |
-| fast | schematic | 1.96 | 0.72 | 9.86 | 0.82 | 354 |
-| tt | extracted | 1.54 | 0.92 | 7.79 | 1.14 | 344 |
-| slow | extracted | 1.27 | 0.97 | 7.22 | 0.96 | 337 |
-| fast | extracted | 1.80 | 0.87 | 8.38 | 1.23 | 354 |
+| Corner | f at 0.2 uA (MHz) | f at 12 uA (MHz) | Vo2 peak at 12 uA (V) | Supply at 12 uA (uA) |
+|---|---|---|---|---|
+| tt, 27 C | 1.65 | 9.25 | 0.37 | 344 |
+| slow, 85 C | 1.35 | 8.98 | 0.25 | 337 |
+| fast, 0 C | 1.96 | 9.86 | 0.41 | 354 |
 
-The block oscillates at both ends at every corner, on the schematic and after extraction. These are figures at each corner's own temperature, so they do not stand for the f0_low and f0_high rows, which need 0 and 85 C at every corner. After extraction the top of the range falls by 16 to 20 %, because the layout adds 19 fF of wiring to node 2 and 2.3 fF of coupling from node 2 nets into node 1 nets, most of it inside the gm1 pair devices.
+The block oscillates at both ends at every corner. docs/tuning.md gives the extracted figures at 0 and 85 C, where the top of the range falls by about 20 %.
 
 ### Against the hand calculation
 
-At itune = 12 uA and tt, gm2 is 0.87 mS (delay bench), C2' = 186 fF, R1 C1 = 1.11 us, and the cascode node of x+ gives (Cgs + Cdb) / gm = 65 ps. f0 = sqrt(gm2 / (R1 C1 (C2' + gm2 tau))) / 2 pi = 9.05 MHz, against 9.25 MHz from the schematic transient, 2 % apart. tests/test_osc_schematic.py reruns the transient at tt and fails when the two differ by more than 20 %, which catches a factor of 2.
+At itune = 12 uA and tt, gm2 is 0.87 mS (delay bench), C2' = 184 fF, R1 C1 = 1.11 us, and the cascode node of x+ gives (Cgs + Cdb) / gm = 65 ps. f0 = sqrt(gm2 / (R1 C1 (C2' + gm2 tau))) / 2 pi = 9.09 MHz, against 9.25 MHz from the schematic tune bench, 2 % apart. tests/test_benches.py reruns the tune bench at tt and fails when the two differ by more than 20 %, which catches a factor of 2.
 
 At the low end the same formula gives more than the transient, because the extra negative conductance at node 1 lowers the gm1 that the loop settles at, and f0^2 follows gm1 gm2 / (C1 C2).
 
@@ -190,9 +191,9 @@ The channels order their tracks so that the node 2 nets (vo2, bm, ta, tb) and th
 | Item | State |
 |---|---|
 | Amplitude | set by the gm1 tail, 0.4 to 0.6 V peak on Vo2 |
-| Phase | 3.7 degrees worst by hand at the fast corner before mismatch |
+| Phase | 3.9 degrees worst by hand at the fast corner before mismatch |
 | Loop delays | gm2 phase of 0.4 to 0.9 ns, against 50 ps planned |
-| f0 at the top | 7.2 MHz after extraction at the slow corner at itune = 12 uA |
+| f0 at the top | 7.22 MHz after extraction at the slow corner and 85 C, itune = 12 uA |
 | Start-up | no enable kick, t90 not measured |
 | Mismatch | not simulated |
 | Mirrors | nb and pb are not common-centroid |
