@@ -19,7 +19,7 @@ $(VENV)/bin/pytest: tests/requirements.txt
 	$(VENV)/bin/pip install --quiet -r tests/requirements.txt
 	touch $@
 
-pytest: $(VENV)/bin/pytest
+pytest: $(VENV)/bin/pytest gds
 	$(VENV)/bin/pytest -q tests
 
 signoff: gds

@@ -52,7 +52,8 @@ let g1 = -i(Vh1)
 let tau1_top_ps = -ph(g1[2] / g1[0]) / (2 * pi * 8e6) * 1e12
 print tau1_top_ps
 
-* follower output resistance on the R2 and R3 returns, driven through them
+* follower output resistance on the R2 and R3 returns, driven through them, and how far
+* the R3 current reaches the references of gm2 and node 3
 alter Itune dc = itune_mid
 alter Vh2 ac = 0
 alter Vh4 ac = 1
@@ -63,6 +64,8 @@ alter Vh4 ac = 0
 alter Vh3 ac = 1
 ac lin 3 1k 4meg
 let z_f3_kohm = mag(v(x1.vcm3)[2] / i(Vh3)[2]) / 1e3
-print z_f3_kohm
+let vcm1_from_node4_ppm = mag(v(x1.vcm1)[2]) * 1e6
+let vcm2_from_node4_ppm = mag(v(x1.vcm2)[2]) * 1e6
+print z_f3_kohm vcm1_from_node4_ppm vcm2_from_node4_ppm
 .endc
 .end

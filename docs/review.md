@@ -16,3 +16,14 @@ Each finding of the design review of the architecture, with the test or run of t
 | R10 | The steady bench started at the settled AGC value never oscillates | Step 6, with the steady bench. |
 | R11 | CI time | docs/budget.md gives the measured time of every bench run and of the whole CI run. .ci/run prints its wall time and the number of cores. |
 | R12 | Start-up set by an undefined enable kick | Step 5, with the kick and the start-up bench. |
+
+## Second review
+
+Four more cases were found by reading the plan and the specification. Each held for the plan as written.
+
+| Case | Finding | State |
+|---|---|---|
+| 1 | A slow amplitude loop passes every row, because no bench looks at the output between enable and the steady state | Not built yet. The AGC and the start-up bench come later, and the pending row for the start-up row carries the rule: THD and adjacent phase from 5 us after a real enable, nan when either misses. |
+| 2 | Signal current in a shared vcm turns Vo4 and feeds back into gm2 | Fixed in the first cut. With R2 and R3 on vcm1, the delay bench on the schematic at tt gives 420,000 ppm of vcm1 per volt at node 4 and a transient at 5.1 MHz put two adjacent steps at 51 and 130 degrees. The separate followers with filtered gates give 2,400 ppm, and 2,200 to 3,600 ppm after extraction. The project's rows vcm1_isolation and vcm2_isolation in signoff/vdta_osc.toml hold both at 5,000 ppm, which keeps each phase term under 0.25 degrees at 4 MHz. |
+| 3 | A femtofarad between nodes 1 and 2 caps f0 | Still open and listed. The first cut buffers the gm1 inputs, raises C1 to 6 pF, and the layout keeps node 2 nets away from node 1 nets. After extraction 0.73 fF remains, against 0.36 fF at the slow corner, and f0_high misses at 7.22 MHz. sizing/coupling.py measures the extracted coupling, tests/test_coupling.py holds it to the budget as a listed miss (miss:c12_layout), and docs/tuning.md traces the shortfall. |
+| 4 | The active supply figure may leave out the current through iref and itune | Fixed with the tune bench, whose supply figure is the sum of the currents into vdd, iref and itune at each end (benches/tune_post.py, tests/test_tune_post.py). |
