@@ -7,8 +7,8 @@ Measured wall times. The per-run figures are the time between a run's command fi
 | drc, lvs and pex | 1 each | 6, 2 and 2 s |
 | tune, extracted, one corner and temperature | 9 | 133 to 148 s each |
 | powerdown, extracted, tt | 1 | 69 s |
-| whole signoff run | | 272 s of spec, 4 min 33 s in all |
-| pytest, with the schematic tune and powerdown runs | 1 | 47 s before this issue's tests |
-| .ci/run on a clean clone, first cut with no spec bench | 1 | 64 s |
+| tune and delay, extracted, with the powerdown run, as the spec check | | 278 s |
+| pytest, with the schematic tune and powerdown runs and one extraction | 1 | 53 s |
+| .ci/run on a clean clone, all of the above and the installs | 1 | 343 s on 8 cores |
 
 On 2 cores the nine tune runs take about 21 core-minutes, which is about 11 minutes of wall time, inside the 60 minutes that the architecture allows for CI. The tune bench simulates 40 us at the low end with a 2 ns step and 15 us at the top with a 1 ns step. The low end needs the long run because nt charges slowly at 0.2 uA and the start-up overshoot lasts about 15 us.

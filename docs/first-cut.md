@@ -1,6 +1,6 @@
 # First cut of vdta_osc
 
-The first cut is the whole oscillator in sg13_hv devices, sized by hand, with the gm1 bias fixed. It has no amplitude loop and no enable kick yet, so the amplitude is set by gm1 running into its tail current. The netlist is design/vdta_osc.spice, written by hand.
+The first cut is the whole oscillator in sg13_hv devices, sized from a hand calculation, with the gm1 bias fixed. It has no amplitude loop and no enable kick yet, so the amplitude is set by gm1 running into its tail current. The netlist, design/vdta_osc.spice, is hand-written.
 
 ## Circuit
 
@@ -77,7 +77,7 @@ Combined with their signs, the four steps are:
 |---|---|---|---|---|
 | fast, 4 MHz (deg) | 87.69 | 93.91 | 89.57 | 88.83 |
 
-The worst step is 3.9 degrees from 90 before mismatch, so the first cut misses the phase row by hand at the fast corner. The node 2 loss is the largest term after k. R_vx must rise to tens of megaohms (longer x+ cascodes and loads) before the row can be met, and mismatch is not estimated yet. A schematic transient at tt with itune = 2.5 uA (5.6 MHz), with the fundamental of each output taken over its last whole cycles, gave steps of 89.7, 92.9, 90.3 and 87.2 degrees.
+The worst step is 3.9 degrees from 90 before mismatch, so by the hand calculation the first cut misses the phase row at the fast corner. The node 2 loss is the largest term after k. R_vx must rise to tens of megaohms (longer x+ cascodes and loads) before the row can be met, and mismatch is not estimated yet. A schematic transient at tt with itune = 2.5 uA (5.6 MHz), with the fundamental of each output taken over its last whole cycles, gave steps of 89.7, 92.9, 90.3 and 87.2 degrees.
 
 ### Supply current
 
@@ -191,7 +191,7 @@ The channels order their tracks so that the node 2 nets (vo2, bm, ta, tb) and th
 | Item | State |
 |---|---|
 | Amplitude | set by the gm1 tail, 0.4 to 0.6 V peak on Vo2 |
-| Phase | 3.9 degrees worst by hand at the fast corner before mismatch |
+| Phase | 3.9 degrees worst in the hand calculation at the fast corner, before mismatch |
 | Loop delays | gm2 phase of 0.4 to 0.9 ns, against 50 ps planned |
 | f0 at the top | 7.22 MHz after extraction at the slow corner and 85 C, itune = 12 uA |
 | Start-up | no enable kick, t90 not measured |
