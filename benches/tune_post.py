@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sizing import operating, waveform  # noqa: E402
 
 NAMES = ["vo2", "i_vdd", "i_iref", "i_itune"]
+FIGURES = ["f_low_mhz", "f_high_mhz", "idd_low_ua", "idd_high_ua", "idd_max_ua", "vo2_low_v", "vo2_high_v"]
 
 
 def end(path, expected):
@@ -39,7 +40,7 @@ def main():
         values = figures(folder, expected)
     except waveform.NotOscillating as error:
         print(f"guard: {error}")
-        values = dict.fromkeys(["f_low_mhz", "f_high_mhz", "idd_low_ua", "idd_high_ua", "idd_max_ua"], float("nan"))
+        values = dict.fromkeys(FIGURES, float("nan"))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -11,7 +11,6 @@ NODE2_NETS = ("vo2", "bm", "ta", "tb")
 NODE1_NETS = ("vo1", "fa", "vcm1", "r1?")
 
 
-
 def budget(r1_ohm, c1_farad, f_top=8e6):
     """C12 at which 1 / (4 pi R1 sqrt(C1 C12)) falls to f_top: the most that node 2 may couple into node 1."""
     return 1 / (c1_farad * (4 * math.pi * r1_ohm * f_top) ** 2)

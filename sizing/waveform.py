@@ -15,7 +15,7 @@ import numpy as np
 CYCLES = 10
 MAX_DRIFT = 0.02
 MIN_AMPLITUDE_FRACTION = 0.5
-# rms over half peak-to-peak: 0.707 for a sine, 0.75 for a sine clipped at 84 % of its peak, 1 for a square
+# rms over half peak-to-peak: 0.707 for a sine, 0.75 for a sine clipped at 92 % of its peak, 1 for a square
 MAX_CREST_RATIO = 0.75
 
 

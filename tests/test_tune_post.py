@@ -40,7 +40,7 @@ def test_dead_end_gives_nan(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tune_post.main()
     out = capsys.readouterr().out
-    assert "f_low_mhz = nan" in out and "idd_max_ua = nan" in out
+    assert all(f"{name} = nan" in out for name in tune_post.FIGURES)
 
 
 def test_missing_waveform_fails(tmp_path):
