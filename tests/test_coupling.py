@@ -13,8 +13,8 @@ SLOW = fc.CORNERS["slow"]
 
 def test_pairs_in_both_orders_add_up():
     total, found = coupling.between(coupling.capacitors(CASES / "coupling_pairs.spice"))
-    assert total == pytest.approx(0.18e-15)
-    assert found[("vo1", "vo2")] == pytest.approx(0.15e-15)
+    assert total == pytest.approx(0.18e-15, rel=1e-6, abs=0)
+    assert found[("vo1", "vo2")] == pytest.approx(0.15e-15, rel=1e-6, abs=0)
     assert ("bp", "ta") not in found and ("vo2", "vss") not in found
 
 

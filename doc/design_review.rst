@@ -1,0 +1,199 @@
+Design review
+=============
+
+The first table holds the findings R1 to R22 of the design review of the architecture, each with its failing case, its severity, the fix and the test or run of this project that covers it. Where the part is not built yet, the row names the step of the architecture's order of work that will cover it.
+
+A finding is high when a row of the specification or a check of our own passes or fails falsely, or when the block cannot work or cannot meet a row, medium when a figure is off or a margin is lost, and low when only cost or time is at stake.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With gm1 R1 just above 1 the oscillation grows by a few percent over the whole run, yet t90 against the run's own final amplitude passes and an FFT still finds a tone. A steady run started from .ic shows a sine that is really dying.
+     - high
+     - A bench takes its figures only when Vo2 is at least half the expected amplitude, drifts less than 2 % over the last ten cycles and has no flat tops, and prints nan otherwise. t90 is the last entry of the Vo2 envelope into the 10 % band, and the steady bench sets .ic on node 2 as well.
+     - ``sizing/waveform.py`` applies the guard in the tune bench. Covered by ``tests/test_waveform.py`` on the waveforms of ``tests/cases/`` (a dying, a growing and a clipped oscillator, drifts of 1.9 %, 2.1 % and -2.1 %, amplitudes of 0.51 and 0.49 of the expected one, and garbled files) and by ``tests/test_tune_post.py::test_dead_end_gives_nan``. The t90 rule and the .ic on node 2 are not built yet and come with step 4, the steady bench, and step 5, the start-up bench.
+   * - R2
+     - With en low the iref source keeps pushing 1 uA into a pin whose switch is off, and the pin rises to 17.9 V. The power-down figure is then the bench's and not the block's.
+     - high
+     - The block opens iref and itune when en is low. The powerdown bench sets both sources to zero, holds both pins at vdd and prints the sum of the currents into vdd, iref and itune.
+     - ``benches/powerdown.sp`` prints the three currents beside their sum, 0.0222 nA after extraction at tt (``doc/tuning.md``, power-down). The iref current equals the off current of its switch drawn alone in the same deck, and ``tests/test_benches.py::test_powerdown_against_switch_off_current`` fails when the two differ by more than 25 %.
+   * - R3
+     - Two runs of one trnoise deck give different node voltages even with a seed set, while trrandom with a fixed seed repeats. A start-up seeded by noise alone moves t90 by about 10 %, which fails the start-up prediction row on a bad draw.
+     - high
+     - The tool sizes the trnoise current from .noise and checks it against .noise on a static case. The start-up bench in sign-off injects the same density as seeded trrandom, and a study deck runs the trnoise form ten times and must show a t90 spread under 1 %.
+     - Not built yet. Step 5, the enable kick, the noise source and the start-up bench (``sizing:noise_source`` in ``signoff/pending``).
+   * - R4
+     - k = w C1 R1 follows R1 C1, and at the fast corner rhigh is 0.80 and cmim 0.90 of typical, so k = 30 falls to 21.5. The k term alone is then 2.66 of the specification's 3 degrees, and the node 3 pole adds to it on the Vo4 to Vo1 step.
+     - high
+     - R1 is drawn in rppd (+-10 %), k is sized at the fast corner with the node 3 term included, and the phase budget is split term by term.
+     - ``doc/first-cut.md``, k at each corner and phase budget. The rppd R1 gives k = 22.6 at the fast corner, and the worst step is 3.9 degrees from 90 in the hand calculation before mismatch, so the row is not met yet. Covered by ``tests/test_firstcut.py::test_k_follows_r1_c1_spread``, ``test_k_meets_phase_floor_at_fast_corner`` and ``test_k_phase_term_just_past_three_degrees``. The steady bench at the fast corner is not built yet and comes with step 4, the linear gm1, the amplitude loop and the steady bench.
+   * - R5
+     - The Hdl21 venv fails to install and the emitter quietly writes the plain deck. CI stays green and the Hdl21 path is not run again.
+     - high
+     - Without Hdl21 the emitter stops with an error unless ``--plain`` is given, and ``.ci/run`` fails when the venv does not import. A test checks that both forms hold the same devices, sizes and nets.
+     - Not built yet. Step 6, the sizer and the Hdl21 emitter (``sizing:hdl21`` in ``signoff/pending``). The first cut's netlist is written directly and has no emitter.
+   * - R6
+     - With R1 to R3 returned to vss the signal nodes sit at 0 V, where the gm1 input pair, the cascoded outputs and the gm2 input cannot be biased at 2.97 V.
+     - high
+     - R1, R2, R3 and the gm2 reference return to a buffered mid-supply reference that powers down with en. C1 and C2 go to vss.
+     - ``doc/first-cut.md``, operating point and headroom. R1, R2 and R3 return to the buffered nets vcm1, vcm2 and vcm3, and the op bench (``benches/op.sp``) prints each node and saturation margin that sets headroom at the three corners. The gm2 pair and the x+ load are the tightest, with about 0.1 V each at the slow corner.
+   * - R7
+     - The start-up bench trims itune until f0 is 4 MHz, and the prediction row then compares 4 MHz with the specified 4 MHz, which cannot fail.
+     - high
+     - The tool writes its f0 and start-up predictions per corner as a table over itune. The benches start from the tool's itune for 4 MHz with at most one correction probe, and the error is taken at the itune actually used. A test shifts the table by 20 % and the f0_prediction row must fail.
+     - Not built yet. Step 3, the equation (5) predictor, writes the table, and step 5, the start-up bench, makes the comparison (``spec:f0_prediction`` in ``signoff/pending``).
+   * - R8
+     - The node 3 pole limits R2 to about 14 kOhm, so Vo4 is only about Vo2 / 60. With k near 42 the slow corner needs gm2 of 1.4 to 1.65 mS at 8 MHz, about 110 uA in each input device, against the specification's 400 uA.
+     - high
+     - The sizing file lists each branch current, the excess gain, k and the four output amplitudes at each corner, and C2 is kept as small as its parasitics allow. The hand calculation shows the current at 8 MHz at the slow corner.
+     - ``doc/first-cut.md``, supply current and output amplitudes. k is 28 at tt, where Vo1 to Vo4 peak at 12.6, 353, 10.7 and 24.2 mV. The hand calculation gives 296 uA at 8 MHz at the slow corner, and the op bench reads 344 to 361 uA at the top of the itune range. The tune bench measures the supply with the pin currents at both ends of the range, 353.7 uA worst after extraction (``doc/tuning.md``). Covered by ``tests/test_firstcut.py::test_supply_hand_sum`` and ``tests/test_benches.py::test_tune_against_hand_calculation``. The sizing file comes with step 6, the sizer.
+   * - R9
+     - A delay tau in gm1 or gm2 settles the loop at gm1 R1 = 1 / (1 + k w tau) and puts a ceiling on f0 that no gm2 can pass. A mirror lag of 1.4 ns caps f0 at 3.2 MHz, and a predictor that takes gm1 = 1 / R1 misses f0 by 12 % at 0.2 ns.
+     - high
+     - z and x+ come straight from the input-pair drains through cascodes, with no mirror in the loop. The sizer keeps k w tau near 0.2 at 8 MHz at the slow corner (tau about 50 ps), and the predictor gives alpha1 and beta1 a first-order pole fitted from the AC response. The first cut has no mirror in the loop, but its delays are 0.4 to 0.9 ns.
+     - ``doc/first-cut.md``, loop delays. The delay bench measures tau1 and tau2 on the schematic and the extracted netlist, and ``sizing/firstcut.py`` gives the delay-limited f0, covered by ``tests/test_firstcut.py::test_delay_limited_f0_matches_design_review`` (the review's ideal runs) and ``test_delay_ceiling_never_exceeded``. The tune bench at the slow corner reaches 7.22 MHz after extraction, and ``doc/tuning.md`` traces the shortfall to the coupling that extraction adds to gm1. The fitted pole comes with step 3, the equation (5) predictor, against the Verilog-A model with a delay at two values of tau.
+   * - R10
+     - With .ic on the AGC node at its settled value, gm1 R1' is 1 and the growth rate is zero. Each of the 30 samples and 3 corners of the steady bench either does not oscillate or grows from numerical residue.
+     - high
+     - The steady bench sets .ic on the whole predicted state without uic (the AGC node, node 2 at its DC level plus the predicted amplitude, nodes 1, 3 and 4 at their DC levels). It prints the amplitude drift, and a run that has not settled prints nan.
+     - Not built yet. Step 4, the linear gm1, the amplitude loop and the steady bench. The guard's answer to a run with no amplitude is covered by ``tests/test_waveform.py::test_dead_line``.
+   * - R11
+     - About 100 extracted devices at 1 ns steps cost about 1.8 s per simulated microsecond. With an itune search of 4 to 8 probes, the 33 steady runs alone take 38 to 65 minutes of ngspice, against 60 minutes for the whole CI run.
+     - low
+     - The predict step writes itune for 4 MHz at each corner, the decks make at most one correction probe, and the mismatch samples reuse the typical value.
+     - ``doc/budget.md`` gives the measured time of each bench run and of the whole CI run (343 s on 8 cores), and ``.ci/run`` prints its wall time and the number of cores. The single-probe decks come with step 3, the predictor, step 4, the steady bench, and step 5, the start-up bench.
+   * - R12
+     - At enable the nodes leave the rails by 0.3 to 1 V, about ten thousand times the noise, so a noise-based formula does not describe start-up. Growth from 70 uV of noise already takes 3.5 to 4.6 us at the slow corner, and the spread of the noise moves it by about 13 %.
+     - high
+     - Nodes 1 to 4 are held while vcm and the biases settle and are then released from a defined state. The plan first used a kick of about 10 % of the AGC target on node 2, and now releases from a point of the settled oscillation (R18 to R22). The trnoise source stays at node 1.
+     - Not built yet. Step 5, the enable kick, the noise source and the start-up bench at each corner, with the trnoise study of R3. The first cut has no enable kick and does not measure t90 (``doc/first-cut.md``, open in this cut).
+   * - R13
+     - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
+     - high
+     - A triode degeneration takes its gate from the sources' common mode through a level shift, so that the loop sets its overdrive and the signal does not.
+     - Not built yet. Step 4, the linear gm1 and the amplitude loop, with the steady bench's THD at each corner (``spec:thd`` in ``signoff/pending``).
+   * - R14
+     - gm1 R1 = 5 at enable at the slow corner needs 42 uA on the z side, against the first cut's fixed 6 uA fold sink and 4.5 uA load. Node 1 goes to its limit, node 2 would sit about 1.6 V off against a 0.42 V window, and nothing oscillates.
+     - high
+     - The fold sink and load are fixed ratios of the loop-controlled current, so that only mismatch is left at z.
+     - Not built yet. Step 4, the linear gm1 and the amplitude loop, and step 5, the start-up bench from enable at each corner.
+   * - R15
+     - A 5 / 2 um pair with a start-up gain of 5, held by the loop at Vo2 = 0.35 V, gives 3.2, 4.3 and 4.8 % of third harmonic at Vo1 at slow, typical and fast, against the specification's 3 %.
+     - high
+     - The start-up gain comes from a boost that the loop removes, so that the steady pair keeps its overdrive, or the sizer caps Vo2 where the steady pair stays linear.
+     - Not built yet. Step 4, the steady bench's THD at each corner, and step 6, the sizer's THD estimate against it.
+   * - R16
+     - At a start-up gain of 5 each start-up clips node 2, and the loop must cut gm1 by about 25. In an envelope model the loop settles in 3.9 to 36 us depending on its form, plus about 1.5 us of bias wake-up, while ln 9 / sigma gives 1.5 us, 4 to 20 times short.
+     - high
+     - A proportional and integral loop with a ripple filter of at least second order and a short bias wake-up. The predictor models the loop as a state and takes t90 as wake-up plus growth plus loop settling.
+     - Not built yet. Step 4 adds the loop and its state to the predictor, and step 5, the start-up bench, runs the startup and startup_prediction rows at each corner.
+   * - R17
+     - The steady bench needs the settled AGC node and Vo2 amplitude, which only a describing-function gm1 gives, and the plan had put that model in the later sizer. Started from a guess, each of the 30 samples needs 10 to 36 us of loop settling against about 10 us simulated, and prints nan.
+     - high
+     - The predictor carries the describing-function gm1 from step 3 and is held against the tune bench's f0 and Vo2 amplitude. Step 4 adds the loop's settled state, and a tune prediction row of the project checks the predictor on the new gm1 in each CI run.
+     - Not built yet. Step 3, the equation (5) predictor held against the extracted tune figures, and step 4, the loop's settled state and the tune prediction row (``sizing:equation5`` in ``signoff/pending``).
+   * - R18
+     - The settled gm1 R1 spreads from 0.76 at slow to 1.29 at fast at 4 MHz, so a replica preset of 1.00 leaves envelope errors of up to 19 % and t90 of 5.1 to 8.3 us. The R1-fault copy oscillates once gm1 reaches 4.77 / R1 at slow, so a start-up gain of 5 on that preset lets the fault pass.
+     - high
+     - The loop's range covers the spread over corners and itune, and t90 is budgeted as wake-up plus recovery from the worst preset error. The gm1 ceiling stays below the value at which the fault copy oscillates.
+     - Not built yet. Step 5, the start-up bench at each corner with the ``short_r1`` fault (``fault:short_r1`` in ``signoff/pending``).
+   * - R19
+     - An error at node 1 returns at node 2 multiplied by the ratio of the Vo2 to the Vo1 amplitude. At slow a 2 kOhm follower and a 1 kOhm switch put node 1 4 mV off, +12 % of the release amplitude and +30 % with a 2 % ratio error in gm2's loads, which costs 0.6 to 1.2 us.
+     - medium
+     - Node 1 is sensed on its own side of the hold switch, or gm1's output is steered to a dummy during the hold. The gm2 offset is budgeted to about 0.3 A / k.
+     - Not built yet. Step 5, the start-up bench, with the release amplitude against the target.
+   * - R20
+     - The true DC level of node 2 carries the z imbalance over gm1, and 0.13 uA fills the 35 mV band at slow. The first cut's z mirrors give a sigma of 0.17 uA, and switch injection adds 5 to 10 mV.
+     - medium
+     - A two-phase hold first servoes node 2 until node 1's hold current is zero and then adds the amplitude as a charge step from a capacitor ratio.
+     - Not built yet. Step 5, the start-up bench, run under mismatch samples.
+   * - R21
+     - Vo2 is static during the hold, so a mean rectifier reads pi / 2 of its settled value and drives the fast corner to -12.9 % after an exact preset. An AC-coupled rectifier reads zero and drives +20 to +27 %.
+     - medium
+     - A DC-coupled peak detector, or rectifier and filter states held at the target reading with the proportional path off until one cycle after release.
+     - Not built yet. Step 5, the start-up bench at each corner.
+   * - R22
+     - At fast with a 200 kHz loop, a gm1 preset of 1.000 gives -10.17 % and t90 = 3.06 us, and 1.008 gives -9.90 % and 1.50 us. A 0.3 % change of amplitude halves t90, so no prediction holds it within 10 % near the band's edge.
+     - high
+     - The predicted worst excursion stays within 5 % at each corner, or the release sits well below the band (about 0.6 A) with a damped approach from one side.
+     - Not built yet. Step 5, the start-up bench and the start-up prediction, with a test of the predictor's excursion at each corner against the bench.
+
+Second review
+-------------
+
+A second review read the plan against the specification and found four more cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A slow amplitude loop passes every row, because no bench looks at the output between enable and the steady state.
+     - high
+     - The start-up bench takes THD and adjacent phase from 5 us after a real enable and prints nan when either misses its limit. The pending entry of the startup row carries this rule.
+     - Not built yet. Step 4, the amplitude loop, and step 5, the start-up bench (``spec:startup`` in ``signoff/pending``).
+   * - 2
+     - Signal current in a shared vcm turns the phase of Vo4 and feeds back into gm2. With R2 and R3 on vcm1, the delay bench on the schematic at tt gave 420,000 ppm of vcm1 per volt at node 4, and a transient at 5.1 MHz put two adjacent steps at 51 and 130 degrees.
+     - high
+     - Fixed in the first cut. Separate followers with filtered gates give 2,400 ppm, and 2,200 to 3,600 ppm after extraction.
+     - The delay bench, with the rows ``vcm1_isolation`` and ``vcm2_isolation`` in ``signoff/vdta_osc.toml``. They hold both figures at 5,000 ppm, which keeps each phase term under 0.25 degrees at 4 MHz.
+   * - 3
+     - A femtofarad of coupling from node 2 into node 1 caps f0. At the slow corner 0.36 fF alone brings the ceiling down to 8 MHz.
+     - high
+     - Still open and listed. The first cut buffers the gm1 inputs and raises C1 to 6 pF, and the layout keeps the node 2 nets away from the node 1 nets. After extraction 0.73 fF remains, against 0.36 fF at the slow corner, and f0_high misses at 7.22 MHz.
+     - ``sizing/coupling.py`` measures the extracted coupling. Covered by ``tests/test_firstcut.py::test_c12_ceiling_matches_second_review``, ``tests/test_coupling.py::test_budget_edges`` and ``test_layout_within_c12_budget``, which holds it to the budget as the listed miss ``miss:c12_layout``. ``doc/tuning.md`` traces the shortfall, and step 6, the sizer, closes f0_high with the coupling and delay terms.
+   * - 4
+     - The active supply figure may leave out the current through iref and itune.
+     - high
+     - Fixed with the tune bench, whose supply figure is the sum of the currents into vdd, iref and itune at each end of the range.
+     - ``benches/tune_post.py``, covered by ``tests/test_tune_post.py::test_idd_max_takes_the_larger_end`` and ``tests/test_benches.py::test_tune_against_hand_calculation``.
+
+gm/ID tables
+------------
+
+These cases were found while the tables of step 2 were built and checked, by the interpolation study doc/gmid_accuracy.py and by reading the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - A few pmos gm entries near VGS = 0 are negative from leakage, and the look-up then interpolated the whole VGS column linearly. Between two VSB points the pmos gm read up to 261 % high while ID was right.
+     - high
+     - Fixed. The log scale is chosen for each VGS entry, and only the negative entries are taken linearly.
+     - ``tests/test_gmid.py::test_leakage_entries_leave_the_log_scale_elsewhere`` and the VSB rows of ``doc/gmid_accuracy.py`` (``doc/gmid.md``, checks).
+   * - T2
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise, so a comparison of capacitances per um (1e-15), noise densities (1e-25) or small conductances passed whatever the values were. Two asserts of ``tests/test_coupling.py`` on femtofarad sums had the same fault.
+     - high
+     - Fixed. Every comparison of the table tests and of ``tests/test_coupling.py`` gives ``abs=0`` with its relative tolerance. With that, the thermal noise check needed its tolerance set from the measured difference, and one point showed the junction case T4.
+     - ``tests/test_tables_direct.py``, ``tests/test_coupling.py::test_pairs_in_both_orders_add_up``.
+   * - T3
+     - Between the coarser grid points the look-up misses 1 %: the pmos between VSB = 1.0 and 1.4 V near threshold (15 % in ID), the nmos between the same VSB points in moderate inversion (4 %), and the nmos between L = 0.5 and 0.6 um in weak inversion (7 %).
+     - medium
+     - Not fixed. A finer VSB or L grid costs build time and disk in proportion, and the 2-core build is already at 253 s of the 5 minutes allowed. Devices are drawn at grid lengths, and ``doc/gmid.md`` says where the look-up is exact.
+     - ``tests/test_tables_direct.py::test_interpolation_between_coarse_grid_points``, listed as ``miss:gmid_pmos_vsb``, ``miss:gmid_nmos_vsb`` and ``miss:gmid_nmos_short_l``.
+   * - T4
+     - The table's GDS is the channel's gds. At 0.23 nA/um and 85 C (pmos, ss, L 3 um) the drain junction adds 3.5 % in an AC run.
+     - low
+     - Not fixed. At the nine other points of the direct check the difference is under 0.5 % (``doc/gmid.md``, checks).
+     - ``tests/test_tables_direct.py::test_drain_conductance_at_nanoamps``, listed as ``miss:gmid_junction_gds``.

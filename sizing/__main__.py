@@ -1,0 +1,74 @@
+"""Command line of the sizing tool: python -m sizing STEP ..."""
+
+import argparse
+import math
+import sys
+
+from sizing import gmid, operating, tables
+
+
+class Usage(ValueError):
+    """A command line that cannot be read."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Usage(message)
+
+
+def lookup(argv):
+    parser = Parser(prog="sizing lookup")
+    parser.add_argument("device")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--temp", required=True, type=float)
+    parser.add_argument("--l", required=True)
+    bias = parser.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float)
+    bias.add_argument("--gm-id", type=float)
+    parser.add_argument("--vds", required=True, type=float)
+    parser.add_argument("--vsb", type=float, default=0.0)
+    parser.add_argument("--tables", default=gmid.TABLES)
+    args = parser.parse_args(argv)
+
+    try:
+        length = operating.number(args.l) * 1e6
+    except ValueError as error:
+        raise Usage(str(error)) from None
+    table = gmid.load(args.device, args.corner, args.temp, args.tables)
+    vgs = args.vgs
+    if vgs is None:
+        vgs = table.vgs_for_gm_id(args.gm_id, length, args.vds, args.vsb)
+    point = table.point(length, vgs, args.vds, args.vsb)
+    lines = {
+        "id_w_ua_per_um": point.id_w * 1e6,
+        "gm_id_per_v": point.gm_id,
+        "gm_gds": point.gm_gds,
+        "ft_mhz": point.ft / 1e6,
+        "cgg_ff_per_um": point.cgg_w * 1e15,
+        "vth_v": point.vth,
+    }
+    if args.vgs is None:
+        lines["vgs_v"] = vgs
+    for name, value in lines.items():
+        if not math.isfinite(value):
+            raise gmid.OutOfGrid(f"{name} is not finite at this point")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+STEPS = {"lookup": lookup, "tables": tables.main}
+
+
+def main(argv):
+    if not argv or argv[0] not in STEPS:
+        print(f"error: the step must be one of {', '.join(STEPS)}", file=sys.stderr)
+        return 2
+    try:
+        return STEPS[argv[0]](argv[1:])
+    except (Usage, gmid.OutOfGrid, gmid.TableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

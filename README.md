@@ -15,7 +15,7 @@ We keep the paper's topology and its characteristic equation (2), but the z copy
 | vo3 | 4 (x-) | -180 |
 | vo4 | 3 (zc) | -270 |
 
-The first cut is described in docs/first-cut.md, with its hand calculation and its operating points.
+The first cut is described in doc/first-cut.md, with its hand calculation and its operating points.
 
 ## Pins
 
@@ -29,12 +29,23 @@ The first cut is described in docs/first-cut.md, with its hand calculation and i
 
 ## Building and testing
 
-    make        # the layout, build/gds/vdta_osc.gds, from layout/vdta_osc.py and design/vdta_osc.spice
-    make test   # the Python tests, then signoff run signoff/vdta_osc.toml
+    make        # build/venv, the gm/ID tables in build/tables and the layout build/gds/vdta_osc.gds
+    make test   # the same, then the Python tests and signoff run signoff/vdta_osc.toml
 
-The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make test` installs pytest into build/venv, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
+The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make` installs the pinned packages of requirements.txt into build/venv, which the tune bench's post script and the tool use, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
 
 While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor.
+
+## Sizing tool
+
+The tool is the package sizing/, run as `build/venv/bin/python -m sizing STEP`. Its first step, `tables`, sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every section of cornerMOShv (tt, ss, ff, sf, fs) and at 0, 27 and 85 C, and writes thirty tables in the layout of the gm/ID starter kit, which pygmid's Lookup reads. `make` runs it with one ngspice run per table and as many at a time as the machine has cores. doc/gmid.md describes the grid and the accuracy of the look-up.
+
+    build/venv/bin/python -m sizing lookup sg13_hv_nmos --corner tt --temp 27 --l 0.5u --vgs 0.8 --vds 1.65
+    build/venv/bin/python -m sizing lookup sg13_hv_pmos --corner ss --temp 85 --l 2u --gm-id 15 --vds 1.0 --vsb 0
+
+`lookup` prints `id_w_ua_per_um`, `gm_id_per_v`, `gm_gds`, `ft_mhz`, `cgg_ff_per_um` and `vth_v`, and with `--gm-id` in place of `--vgs` also `vgs_v`. L takes SPICE suffixes. For the pmos every voltage and current is a magnitude, so `--vgs 0.8` means a gate 0.8 V below the source. A point outside the grid, a temperature without a table, an unknown device or corner is an error with exit status 2, never an extrapolation.
+
+pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, accuracy).
 
 ## Layout
 
@@ -43,7 +54,7 @@ While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the t
 | design/ | the hand-written schematic netlist vdta_osc.spice, which LVS compares |
 | layout/ | the KLayout Python generator of the whole block |
 | benches/ | ngspice decks |
-| sizing/ | the Python package, for now the first-cut hand calculation |
+| sizing/ | the Python package: the first-cut hand calculation, the gm/ID tables and the lookup command |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests |
-| docs/ | design notes and the review table |
+| doc/ | design notes, the gm/ID charts with their script, and the review table design_review.rst |

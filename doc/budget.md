@@ -12,3 +12,15 @@ Measured wall times. The per-run figures are the time between a run's command fi
 | .ci/run on a clean clone, all of the above and the installs | 1 | 343 s on 8 cores |
 
 On 2 cores the nine tune runs take about 21 core-minutes, which is about 11 minutes of wall time, inside the 60 minutes that the architecture allows for CI. The tune bench simulates 40 us at the low end with a 2 ns step and 15 us at the top with a 1 ns step. The low end needs the long run because nt charges slowly at 0.2 uA and the start-up overshoot lasts about 15 us.
+
+## gm/ID tables
+
+`make` builds the thirty tables with one ngspice run each, as many at a time as there are cores (doc/gmid.md). Both figures are runs of `python -m sizing tables` during step 2, the first held to two cores with `taskset -c 0,1`.
+
+| Build | Jobs | Wall time | Per table |
+|---|---|---|---|
+| 2 cores | 2 | 253 s | 15 to 21 s |
+| 8 cores | 8 | 105 s | 17 to 31 s |
+
+The tables take 567 MB on disk. Sweeping eight VSB values rather than the four that the tables need at least doubles the sweeps, and the eight were kept because the followers and the gm2 pair sit at VSB of 0.6 to 1.65 V. At 2 cores the build stays under the 5 minutes set for it, so no axis was coarsened.
+

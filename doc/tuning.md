@@ -39,7 +39,7 @@ The supply is always larger at the top of the range, where gm2 takes 264 uA. The
 
 ## f0_high
 
-The top of the range misses by 0.78 MHz (9.8 %) at the slow corner and 85 C. On the schematic the same point reaches 8.98 MHz, so the block has the gm2 for 8 MHz before layout. In the hand calculation, 8 MHz at the slow corner needs gm2 = 0.65 mS with no delay (docs/first-cut.md, supply current), and the tune bench's itune = 12 uA gives 0.73 mS there (delay bench). What extraction takes is the loop delay of gm1: the delay bench puts tau1 at 8 MHz at 734 ps after extraction at the slow corner, against 369 ps on the schematic. The added 365 ps are the coupling from node 2 nets into node 1 nets, about 3 fF of C12 seen through gm1, of which the extracted capacitors show 2.3 fF between the node 2 nets and the node 1 nets with the follower output bp counted, and 0.73 fF without it (the measure of sizing/coupling.py). Most of it lies inside the gm1 pair devices. A schematic run with C12 added on purpose lost 0.7 MHz a femtofarad at the top of the range. Node 2 also gains 19 fF of wiring, which costs about 5 % of f0.
+The top of the range misses by 0.78 MHz (9.8 %) at the slow corner and 85 C. On the schematic the same point reaches 8.98 MHz, so the block has the gm2 for 8 MHz before layout. In the hand calculation, 8 MHz at the slow corner needs gm2 = 0.65 mS with no delay (doc/first-cut.md, supply current), and the tune bench's itune = 12 uA gives 0.73 mS there (delay bench). What extraction takes is the loop delay of gm1: the delay bench puts tau1 at 8 MHz at 734 ps after extraction at the slow corner, against 369 ps on the schematic. The added 365 ps are the coupling from node 2 nets into node 1 nets, about 3 fF of C12 seen through gm1, of which the extracted capacitors show 2.3 fF between the node 2 nets and the node 1 nets with the follower output bp counted, and 0.73 fF without it (the measure of sizing/coupling.py). Most of it lies inside the gm1 pair devices. A schematic run with C12 added on purpose lost 0.7 MHz a femtofarad at the top of the range. Node 2 also gains 19 fF of wiring, which costs about 5 % of f0.
 
 Raising itune_high does not close the gap inside the supply row. f0 rises about as itune^0.42 between the two ends, so 8 MHz at the slow corner needs about 15 uA, and the fast corner would then draw about 425 uA. The fix belongs in gm1 (less Cgs between the node 2 and node 1 sides of the pairs, or a neutralising capacitance from an inverted copy of node 2) and is left to the sizing and phase work.
 

@@ -155,7 +155,7 @@ Extraction roughly doubles tau1 at 8 MHz. The wiring from node 2 nets into node 
 
 ## Transient at both ends of the range
 
-The tune bench enables the block and runs it at itune = 0.2 uA and 12 uA with the 50 fF loads, and its figures pass the oscillation guard of sizing/waveform.py (docs/tuning.md). On the schematic (`signoff sim signoff/vdta_osc.toml tune --schematic`) it gave:
+The tune bench enables the block and runs it at itune = 0.2 uA and 12 uA with the 50 fF loads, and its figures pass the oscillation guard of sizing/waveform.py (doc/tuning.md). On the schematic (`signoff sim signoff/vdta_osc.toml tune --schematic`) it gave:
 
 | Corner | f at 0.2 uA (MHz) | f at 12 uA (MHz) | Vo2 peak at 12 uA (V) | Supply at 12 uA (uA) |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ The tune bench enables the block and runs it at itune = 0.2 uA and 12 uA with th
 | slow, 85 C | 1.35 | 8.98 | 0.25 | 337 |
 | fast, 0 C | 1.96 | 9.86 | 0.41 | 354 |
 
-The block oscillates at both ends at every corner. docs/tuning.md gives the extracted figures at 0 and 85 C, where the top of the range falls by about 20 %.
+The block oscillates at both ends at every corner. doc/tuning.md gives the extracted figures at 0 and 85 C, where the top of the range falls by about 20 %.
 
 ### Against the hand calculation
 
