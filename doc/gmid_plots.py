@@ -37,12 +37,20 @@ def curves(table, length):
     return current[keep], gm[keep] / current[keep], gm[keep] / (2 * math.pi * cgg[keep])
 
 
-def figure():
+def chart(data, name, pick, xlabel, ylabel, log_x, y_floor=None):
+    """One panel per device and length, one curve per corner."""
     fig, axes = plt.subplots(len(DEVICES), len(LENGTHS), figsize=(9, 7), sharex=True, sharey=True, squeeze=False)
-    return fig, axes
-
-
-def finish(fig, axes, name, xlabel, ylabel):
+    for row, device in enumerate(DEVICES):
+        for column, length in enumerate(LENGTHS):
+            ax = axes[row][column]
+            for process in kit.PROCESSES:
+                x, y = pick(*data[device, process, length])
+                ax.plot(x, y, color=COLOURS[process], label=process, linewidth=1.2)
+            ax.set_xscale("log" if log_x else "linear")
+            ax.set_yscale("linear" if log_x else "log")
+            if y_floor is not None:
+                ax.set_ylim(y_floor, None)
+            ax.set_title(f"{device}, L = {length:g} um", fontsize="medium")
     for row in axes:
         row[0].set_ylabel(ylabel)
     for ax in axes[-1]:
@@ -64,28 +72,8 @@ def main():
         for length in LENGTHS
     }
 
-    # gm/ID against ID/W
-    fig, axes = figure()
-    for row, device in enumerate(DEVICES):
-        for column, length in enumerate(LENGTHS):
-            ax = axes[row][column]
-            for process in kit.PROCESSES:
-                current, gm_id, _ = data[device, process, length]
-                ax.semilogx(current, gm_id, color=COLOURS[process], label=process, linewidth=1.2)
-            ax.set_title(f"{device}, L = {length:g} um", fontsize="medium")
-    finish(fig, axes, "gmid_id_w.png", "ID/W (A/um)", "gm/ID (1/V)")
-
-    # ft against gm/ID
-    fig, axes = figure()
-    for row, device in enumerate(DEVICES):
-        for column, length in enumerate(LENGTHS):
-            ax = axes[row][column]
-            for process in kit.PROCESSES:
-                _, gm_id, ft = data[device, process, length]
-                ax.semilogy(gm_id, ft / 1e9, color=COLOURS[process], label=process, linewidth=1.2)
-            ax.set_ylim(FT_FLOOR, None)
-            ax.set_title(f"{device}, L = {length:g} um", fontsize="medium")
-    finish(fig, axes, "gmid_ft.png", "gm/ID (1/V)", "ft (GHz)")
+    chart(data, "gmid_id_w.png", lambda current, gm_id, ft: (current, gm_id), "ID/W (A/um)", "gm/ID (1/V)", log_x=True)
+    chart(data, "gmid_ft.png", lambda current, gm_id, ft: (gm_id, ft / 1e9), "gm/ID (1/V)", "ft (GHz)", log_x=False, y_floor=FT_FLOOR)
 
     for device in DEVICES:
         for length in LENGTHS:
