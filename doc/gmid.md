@@ -28,7 +28,7 @@ Every field is per um of width, so the struct's W is 1 and FINGER_W records the 
 | STH | A^2/Hz/um | sid, the thermal noise of the drain current |
 | SFL | A^2/Hz/um | sfl, the flicker noise of the drain current at 1 Hz |
 
-The capacitance sums were chosen against the terminal currents of a 1 MHz AC run. doc/gmid_capacitance.py makes that comparison at four biases of each device at tt, and in its run during this step CGG, CGS and CGD matched to 0.01 %, while CDD read up to 1.6 % low in saturation and 3.6 % low in triode.
+The capacitance sums were chosen against the terminal currents of a 1 MHz AC run. doc/gmid_capacitance.py makes that comparison at four biases of each device at tt, and in its run during this step CGG, CGS and CGD matched to within 0.01 %, while CDD read up to 1.6 % low in saturation and 3.6 % low in triode.
 
 A table is written only after its run has ended cleanly. The runner fails on a non-zero exit, on any error line in the log, or when the last sweep's marker is missing, and the reader fails on a short, garbled or misordered sweep and on a sweep whose voltages are not the table's grid. The file is written under a temporary name and renamed, and any earlier table of the same name is deleted before its run starts, so a failed run leaves no table and `make` stops with the ngspice error. tests/test_tables.py plants each of these failures with a stand-in for ngspice.
 
@@ -56,7 +56,7 @@ tests/test_tables_direct.py compares the tables with direct ngspice runs of one 
 | SFL | the same points at 1 Hz | 0.0 %, against a limit of 2 % |
 | vth | L 2 um at ss, tt and ff, against the extrapolation of the table's ID at VDS = 0.1 V from its steepest point | within 0.15 V, ordered ss > tt > ff |
 
-The thermal noise differs because the noise analysis also counts the gate and source resistances. Their 4kT R gm^2 comes to about 2 % at the nmos point. At 2 um the extrapolated threshold of the nmos lies about 0.11 V above the model's vth, which is a difference of definition rather than of the table.
+The noise analysis also counts the thermal noise of the gate and source resistances, which sid leaves out, so the table reads a few percent low. At 2 um the extrapolated threshold of the nmos lies about 0.11 V above the model's vth (the test's own calculation, printed during this step), which is a difference of definition rather than of the table.
 
 doc/gmid_accuracy.py measures the interpolation between grid points at tt and 27 C. It puts one axis midway between two grid values at a time, at three inversion levels and L of 0.5 and 2 um, and gives the worst difference from a direct run. The last column is pygmid's own linear look-up of ID at the same points. Its output from this step:
 
@@ -73,7 +73,7 @@ doc/gmid_accuracy.py measures the interpolation between grid points at tt and 27
 | pmos | VSB | 8 | 15 | 19 | 19 | 11 | 264 |
 | pmos | L | 9 | 1.3 | 1.4 | 39 | 0.03 | 9.8 |
 
-In saturation, on the grid lengths and at VSB grid points, the look-up is exact to a fraction of a percent. Between the coarser points it is not. The worst cases are the pmos between VSB = 1.0 and 1.4 V near threshold, the nmos between the same VSB points in moderate inversion, and the nmos between 0.5 and 0.6 um in weak inversion, where the threshold rolls off. Each is a written case in tests/test_tables_direct.py and a listed miss in signoff/pending. The gds of weak-inversion triode falls exponentially with VDS and stays poor at 100 mV steps, and the large gds figures at low current also carry the drain junction's conductance, which the table's channel gds leaves out (a listed miss at 0.23 nA/um, 85 C). Devices should therefore be drawn at grid lengths, and cascodes and followers whose VSB matters are best read at a grid VSB.
+In saturation, on the grid lengths and at VSB grid points, the look-up gives ID, gm and Cgg to a fraction of a percent and gds within 2 %. Between the coarser points it does not. The worst cases are the pmos between VSB = 1.0 and 1.4 V near threshold, the nmos between the same VSB points in moderate inversion, and the nmos between 0.5 and 0.6 um in weak inversion, where the threshold rolls off. Each is a written case in tests/test_tables_direct.py and a listed miss in signoff/pending. The gds of weak-inversion triode falls exponentially with VDS and stays poor at 100 mV steps, and the large gds figures at low current also carry the drain junction's conductance, which the table's channel gds leaves out (a listed miss at 0.23 nA/um, 85 C). Devices should therefore be drawn at grid lengths, and cascodes and followers whose VSB matters are best read at a grid VSB.
 
 ## The first cut's pairs
 
@@ -86,7 +86,7 @@ tests/test_pairs.py takes the sizes and mirror ratios of design/vdta_osc.spice a
 
 gm2 from the design currents (30 uA a side) is 4.8 % above the bench. The tail actually carries 61.5 uA and splits 32.3 to 29.2 uA, because the gate of the x+ side sits on vcm1, 4.6 mV below vo1, so the operating-point currents give 6.8 % above the bench. The tables agree with the model's own gm of the devices within 2.2 % at the 10 um fingers of this pair. The rest is the circuit around the pair. In a 1 kHz AC run of the same bias (printed by the same command), vcm1 follows vo1 by 1.1 %, the tail moves by 0.43 V and the x+ drain by 0.49 V per volt on vo1, which takes current through the pair's own gds, and gm2 is 330.5 uS, so the frequency of the bench accounts for under 0.5 %.
 
-gm1 from the design currents is 7.4 % below the bench, because the gm1 tail carries 3.29 uA rather than its mirror ratio's 3 uA (the mirrors' drain voltages differ). With the operating-point currents the tables give 10.42 uS, 1.2 % below the bench, and each side's gm lies within 0.6 % of the model's for the 3 um fingers and the follower's within 2.3 %. tests/test_pairs.py holds gm2 from the design currents and gm1 from the operating-point currents within 5 % of the bench, and each side's gm within 3 % of the devices'.
+gm1 from the design currents is 7.4 % below the bench, because the gm1 tail carries 3.29 uA in the operating point rather than its mirror ratio's 3 uA. With the operating-point currents the tables give 10.42 uS, 1.2 % below the bench, and each side's gm lies within 0.6 % of the model's for the 3 um fingers and the follower's within 2.3 %. tests/test_pairs.py holds gm2 from the design currents and gm1 from the operating-point currents within 5 % of the bench, and each side's gm within 3 % of the devices'.
 
 ## Charts
 
