@@ -71,7 +71,7 @@ Findings
      - About 100 extracted devices at 1 ns steps cost about 1.8 s per simulated microsecond. With an itune search of 4 to 8 probes, the 33 steady runs alone take 38 to 65 minutes of ngspice, against 60 minutes for the whole CI run.
      - low
      - The predict step writes itune for 4 MHz at each corner, the decks make at most one correction probe, and the mismatch samples reuse the typical value.
-     - ``doc/budget.md`` gives the measured time of each bench run and of the whole CI run (343 s on 8 cores), and ``.ci/run`` prints its wall time and the number of cores. The single-probe decks come with step 3, the predictor, step 4, the steady bench, and step 5, the start-up bench.
+     - ``doc/budget.md`` gives the measured time of each bench run and of the whole CI run on a clean clone (659 s on 8 cores and 1303 s on 2 cores with the gm/ID tables), and ``.ci/run`` prints its wall time and the number of cores. The single-probe decks come with step 3, the predictor, step 4, the steady bench, and step 5, the start-up bench.
    * - R12
      - At enable the nodes leave the rails by 0.3 to 1 V, about ten thousand times the noise, so a noise-based formula does not describe start-up. Growth from 70 uV of noise already takes 3.5 to 4.6 us at the slow corner, and the spread of the noise moves it by about 13 %.
      - high

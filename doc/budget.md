@@ -1,6 +1,6 @@
 # Run-time budget
 
-Measured wall times. The last three rows are from .ci/run on a clean clone at the commit that added the gm/ID tables, the others from the first cut's. The per-run figures are the time between a run's command file and its log in build/signoff/vdta_osc/spec, from one `signoff run signoff/vdta_osc.toml` on 8 cores with all nine tune runs started together, so each run shared its core with others.
+Measured wall times. The last four rows are from .ci/run on clean clones after the gm/ID tables were added, the others from the first cut's. The per-run figures are the time between a run's command file and its log in build/signoff/vdta_osc/spec, from one `signoff run signoff/vdta_osc.toml` on 8 cores with all nine tune runs started together, so each run shared its core with others.
 
 | Step | Runs | Wall time |
 |---|---|---|
@@ -12,8 +12,9 @@ Measured wall times. The last three rows are from .ci/run on a clean clone at th
 | gm/ID tables, in `make` on a clean clone | 30 | 113 s |
 | pytest with the tables' tests | 1 | 93 s |
 | .ci/run on a clean clone, all of the above and the installs | 1 | 659 s on 8 cores |
+| .ci/run on a clean clone held to 2 cores (`taskset -c 0,1`): tables 247 s, pytest 106 s, spec check 923 s | 1 | 1303 s on 2 cores |
 
-On 2 cores the nine tune runs take about 21 core-minutes, which is about 11 minutes of wall time, inside the 60 minutes that the architecture allows for CI. The tune bench simulates 40 us at the low end with a 2 ns step and 15 us at the top with a 1 ns step. The low end needs the long run because nt charges slowly at 0.2 uA and the start-up overshoot lasts about 15 us.
+Both .ci/run figures are from clean clones of main with an empty HOME, during step 2. On 2 cores CI takes 22 of the 60 minutes that the architecture allows, and the spec check with its nine extracted tune runs is most of it. The tune bench simulates 40 us at the low end with a 2 ns step and 15 us at the top with a 1 ns step. The low end needs the long run because nt charges slowly at 0.2 uA and the start-up overshoot lasts about 15 us.
 
 ## gm/ID tables
 
