@@ -181,7 +181,7 @@ These cases were found while the tables of step 2 were built and checked, by the
      - A few pmos gm entries near VGS = 0 are negative from leakage, and the look-up then interpolated the whole VGS column linearly. Between two VSB points the pmos gm read up to 261 % high while ID was right.
      - high
      - Fixed. The log scale is chosen for each VGS entry, and only the negative entries are taken linearly.
-     - ``tests/test_gmid.py::test_leakage_entries_leave_the_log_scale_elsewhere`` and the VSB rows of ``doc/gmid_accuracy.py`` (``doc/gmid.md``, checks).
+     - ``tests/test_gmid.py::test_leakage_entries_leave_the_log_scale_elsewhere`` and the VSB rows of ``doc/gmid_accuracy.py`` (``doc/gmid.md``, checks against a second simulation).
    * - T2
      - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise, so a comparison of capacitances per um (1e-15), noise densities (1e-25) or small conductances passed whatever the values were. Two asserts of ``tests/test_coupling.py`` on femtofarad sums had the same fault.
      - high
@@ -195,5 +195,5 @@ These cases were found while the tables of step 2 were built and checked, by the
    * - T4
      - The table's GDS is the channel's gds. At 0.23 nA/um and 85 C (pmos, ss, L 3 um) the drain junction adds 3.5 % in an AC run.
      - low
-     - Not fixed. At the nine other points of the direct check the difference is under 0.5 % (``doc/gmid.md``, checks).
+     - Not fixed. At the nine other points of the direct check the difference is under 0.5 % (``doc/gmid.md``, checks against a second simulation).
      - ``tests/test_tables_direct.py::test_drain_conductance_at_nanoamps``, listed as ``miss:gmid_junction_gds``.

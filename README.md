@@ -45,7 +45,7 @@ The tool is the package sizing/, run as `build/venv/bin/python -m sizing STEP`. 
 
 `lookup` prints `id_w_ua_per_um`, `gm_id_per_v`, `gm_gds`, `ft_mhz`, `cgg_ff_per_um` and `vth_v`, and with `--gm-id` in place of `--vgs` also `vgs_v`. L takes SPICE suffixes. For the pmos every voltage and current is a magnitude, so `--vgs 0.8` means a gate 0.8 V below the source. A point outside the grid, a temperature without a table, an unknown device or corner is an error with exit status 2, never an extrapolation.
 
-pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, accuracy).
+pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, checks against a second simulation).
 
 ## Layout
 
