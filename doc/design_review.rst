@@ -178,7 +178,7 @@ These cases were found while the tables of step 2 were built and checked, by the
      - Fix or reason for none
      - Covered by
    * - T1
-     - A few pmos gm entries near VGS = 0 are negative from leakage, and the look-up then interpolated the whole VGS column linearly. Between two VSB points the pmos gm read up to 261 % high while ID was right.
+     - A few pmos gm entries near VGS = 0 are negative from leakage, and the look-up then interpolated the whole VGS column linearly. Between two VSB points the pmos gm read up to 261 % high while ID was right, in the run of ``doc/gmid_accuracy.py`` before the fix.
      - high
      - Fixed. The log scale is chosen for each VGS entry, and only the negative entries are taken linearly.
      - ``tests/test_gmid.py::test_leakage_entries_leave_the_log_scale_elsewhere`` and the VSB rows of ``doc/gmid_accuracy.py`` (``doc/gmid.md``, checks against a second simulation).
@@ -193,7 +193,7 @@ These cases were found while the tables of step 2 were built and checked, by the
      - Not fixed. A finer VSB or L grid costs build time and disk in proportion, and the 2-core build is already at 253 s of the 5 minutes allowed. Devices are drawn at grid lengths, and ``doc/gmid.md`` says where the look-up is exact.
      - ``tests/test_tables_direct.py::test_interpolation_between_coarse_grid_points``, listed as ``miss:gmid_pmos_vsb``, ``miss:gmid_nmos_vsb`` and ``miss:gmid_nmos_short_l``.
    * - T4
-     - The table's GDS is the channel's gds. At 0.23 nA/um and 85 C (pmos, ss, L 3 um) the drain junction adds 3.5 % in an AC run.
+     - The table's GDS is the channel's gds. At 0.23 nA/um and 85 C (pmos, ss, L 3 um) the drain junction adds 3.5 % in an AC run (printed by ``python -m tests.test_tables_direct``).
      - low
      - Not fixed. At the nine other points of the direct check the difference is under 0.5 % (``doc/gmid.md``, checks against a second simulation).
      - ``tests/test_tables_direct.py::test_drain_conductance_at_nanoamps``, listed as ``miss:gmid_junction_gds``.

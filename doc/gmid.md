@@ -47,7 +47,7 @@ Both builds were runs of `python -m sizing tables` on this machine during this s
 
 ## Checks against a second simulation
 
-tests/test_tables_direct.py compares the tables with direct ngspice runs of one 5 um device. ID comes from the operating point, and gm, gds and the whole gate capacitance from the terminal currents of a 1 MHz AC run.
+tests/test_tables_direct.py compares the tables with direct ngspice runs of one 5 um device. ID comes from the operating point, and gm, gds and the whole gate capacitance from the terminal currents of a 1 MHz AC run. The figures below are printed by `build/venv/bin/python -m tests.test_tables_direct`, run during this step.
 
 | Check | Points | Worst difference |
 |---|---|---|
@@ -56,7 +56,7 @@ tests/test_tables_direct.py compares the tables with direct ngspice runs of one 
 | SFL | the same points at 1 Hz | 0.0 %, against a limit of 2 % |
 | vth | L 2 um at ss, tt and ff, against the extrapolation of the table's ID at VDS = 0.1 V from its steepest point | within 0.15 V, ordered ss > tt > ff |
 
-The noise analysis also counts the thermal noise of the gate and source resistances, which sid leaves out, so the table reads a few percent low. At 2 um the extrapolated threshold of the nmos lies about 0.11 V above the model's vth (the test's own calculation, printed during this step), which is a difference of definition rather than of the table.
+The noise analysis also counts the thermal noise of the gate and source resistances, which sid leaves out, so the table reads a few percent low. At 2 um the extrapolated threshold of the nmos lies about 0.11 V above the model's vth, which is a difference of definition rather than of the table.
 
 doc/gmid_accuracy.py measures the interpolation between grid points at tt and 27 C. It puts one axis midway between two grid values at a time, at three inversion levels and L of 0.5 and 2 um, and gives the worst difference from a direct run. The last column is pygmid's own linear look-up of ID at the same points. Its output from this step:
 
