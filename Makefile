@@ -5,12 +5,13 @@ VENV := build/venv
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/vdta_osc.gds
 TABLES := build/tables/.built
+OSDI := build/osdi/zc_vdta.osdi
 
 export PDK_ROOT
 
-.PHONY: all venv tables gds plots test pytest signoff clean
+.PHONY: all venv tables gds osdi plots test pytest signoff clean
 
-all: venv tables gds
+all: venv tables gds osdi
 
 venv: $(VENV)/.built
 
@@ -31,6 +32,13 @@ gds: $(GDS)
 $(GDS): layout/vdta_osc.py layout/floorplan.py design/vdta_osc.spice
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/vdta_osc.py -rd netlist=design/vdta_osc.spice -rd output=$@
+
+# the behavioural ZC-VDTA of veriloga/vdta_osc_model.spice
+osdi: $(OSDI)
+
+$(OSDI): veriloga/zc_vdta.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the charts of doc/gmid.md, rewritten from the tables
 plots: all

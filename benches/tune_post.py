@@ -1,4 +1,4 @@
-"""Tune bench figures from its two waveforms, after the oscillation guard."""
+"""Tune bench figures from its two waveforms, after the oscillation guard, and the tool's prediction of them."""
 
 import os
 import sys
@@ -6,10 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sizing import operating, waveform  # noqa: E402
+from sizing import kit, operating, predict, waveform  # noqa: E402
 
 NAMES = ["vo2", "i_vdd", "i_iref", "i_itune"]
 FIGURES = ["f_low_mhz", "f_high_mhz", "idd_low_ua", "idd_high_ua", "idd_max_ua", "vo2_low_v", "vo2_high_v"]
+PREDICTED = ["f_low_predicted_mhz", "f_high_predicted_mhz", "vo2_low_predicted_v", "vo2_high_predicted_v",
+             "f_error_pct", "vo2_error_pct"]
 
 
 def end(path, expected):
@@ -33,15 +35,51 @@ def figures(folder, expected):
     }
 
 
+def error_pct(predicted, measured):
+    """Larger relative error of the two tuning ends, in percent."""
+    errors = [abs(p / m - 1) for p, m in zip(predicted, measured)]
+    return 100 * max(errors)
+
+
+def compare(measured, rows):
+    """Prediction figures against the measured ends; rows are the low and the high itune."""
+    low, high = rows
+    f_low, f_high = low.f0 / 1e6, high.f0 / 1e6
+    return {
+        "f_low_predicted_mhz": f_low,
+        "f_high_predicted_mhz": f_high,
+        "vo2_low_predicted_v": low.amplitude,
+        "vo2_high_predicted_v": high.amplitude,
+        "f_error_pct": error_pct((f_low, f_high), (measured["f_low_mhz"], measured["f_high_mhz"])),
+        "vo2_error_pct": error_pct((low.amplitude, high.amplitude), (measured["vo2_low_v"], measured["vo2_high_v"])),
+    }
+
+
+def prediction(folder, values):
+    """predict on the netlist of this run, at its corner and temperature."""
+    point = predict.corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
+    itunes = [values["itune_low"], values["itune_high"]]
+    return predict.predict(folder / "cells.spice", point, itunes, folder / "predict")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    expected = operating.read()["vo2_expected"]
+    values = operating.read()
     try:
-        values = figures(folder, expected)
+        measured = figures(folder, values["vo2_expected"])
     except waveform.NotOscillating as error:
         print(f"guard: {error}")
-        values = dict.fromkeys(FIGURES, float("nan"))
-    for name, value in values.items():
+        measured = dict.fromkeys(FIGURES, float("nan"))
+    for name, value in measured.items():
+        print(f"{name} = {value:.6g}")
+
+    # nan, so that the prediction rows fail, when predict cannot run
+    try:
+        compared = compare(measured, prediction(folder, values))
+    except (KeyError, ValueError, kit.SpiceError) as error:
+        print(f"predict: {error}")
+        compared = dict.fromkeys(PREDICTED, float("nan"))
+    for name, value in compared.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -51,7 +51,7 @@ Findings
      - The start-up bench trims itune until f0 is 4 MHz, and the prediction row then compares 4 MHz with the specified 4 MHz, which cannot fail.
      - high
      - The tool writes its f0 and start-up predictions per corner as a table over itune. The benches start from the tool's itune for 4 MHz with at most one correction probe, and the error is taken at the itune actually used. A test shifts the table by 20 % and the f0_prediction row must fail.
-     - Not built yet. Step 3, the equation (5) predictor, writes the table, and step 5, the start-up bench, makes the comparison (``spec:f0_prediction`` in ``signoff/pending``).
+     - Partly built. ``python -m sizing predict`` writes f0, the Vo2 amplitude and the growth rate as a table over itune at each corner (``doc/predictor.md``), and the tune bench compares it with the extracted transient at the two itune values it actually ran, in the project's row tune_prediction (worst 6.6 % at fast, 0 C, in the signoff run of step 3). The start-up bench's comparison at the trimmed itune and the test with a table shifted by 20 % come with step 5 (``spec:f0_prediction`` in ``signoff/pending``).
    * - R8
      - The node 3 pole limits R2 to about 14 kOhm, so Vo4 is only about Vo2 / 60. With k near 42 the slow corner needs gm2 of 1.4 to 1.65 mS at 8 MHz, about 110 uA in each input device, against the specification's 400 uA.
      - high
@@ -61,7 +61,7 @@ Findings
      - A delay tau in gm1 or gm2 settles the loop at gm1 R1 = 1 / (1 + k w tau) and puts a ceiling on f0 that no gm2 can pass. A mirror lag of 1.4 ns caps f0 at 3.2 MHz, and a predictor that takes gm1 = 1 / R1 misses f0 by 12 % at 0.2 ns.
      - high
      - z and x+ come straight from the input-pair drains through cascodes, with no mirror in the loop. The sizer keeps k w tau near 0.2 at 8 MHz at the slow corner (tau about 50 ps), and the predictor gives alpha1 and beta1 a first-order pole fitted from the AC response. The first cut has no mirror in the loop, but its delays are 0.4 to 0.9 ns.
-     - ``doc/first-cut.md``, loop delays. The delay bench measures tau1 and tau2 on the schematic and the extracted netlist, and ``sizing/firstcut.py`` gives the delay-limited f0, covered by ``tests/test_firstcut.py::test_delay_limited_f0_matches_design_review`` (the review's ideal runs) and ``test_delay_ceiling_never_exceeded``. The tune bench at the slow corner reaches 7.22 MHz after extraction, and ``doc/tuning.md`` traces the shortfall to the coupling that extraction adds to gm1. The fitted pole comes with step 3, the equation (5) predictor, against the Verilog-A model with a delay at two values of tau.
+     - ``doc/first-cut.md``, loop delays. The delay bench measures tau1 and tau2 on the schematic and the extracted netlist, and ``sizing/firstcut.py`` gives the delay-limited f0, covered by ``tests/test_firstcut.py::test_delay_limited_f0_matches_design_review`` (the review's ideal runs) and ``test_delay_ceiling_never_exceeded``. The tune bench at the slow corner reaches 7.22 MHz after extraction, and ``doc/tuning.md`` traces the shortfall to the coupling that extraction adds to gm1. The predictor gives alpha1 and beta1 a first-order pole matched to the measured port admittance at the root's frequency (``doc/predictor.md``). ``tests/test_predict_model.py::test_f0_with_loop_delay`` holds it against ngspice transients of the Verilog-A model at tau2 = 0.2 and 0.5 ns (+1.4 and +2.7 %), and ``tests/test_condition.py::test_delay_lowers_the_settled_gain`` against the exact 1 - k w tau and the review's formulas. The worked example of ``doc/predictor.md`` traces 1.4 MHz of the extracted shortfall at slow and 85 C to tau1 (1.1 ns extracted against 0.53 ns in the schematic).
    * - R10
      - With .ic on the AGC node at its settled value, gm1 R1' is 1 and the growth rate is zero. Each of the 30 samples and 3 corners of the steady bench either does not oscillate or grows from numerical residue.
      - high
@@ -101,7 +101,7 @@ Findings
      - The steady bench needs the settled AGC node and Vo2 amplitude, which only a describing-function gm1 gives, and the plan had put that model in the later sizer. Started from a guess, each of the 30 samples needs 10 to 36 us of loop settling against about 10 us simulated, and prints nan.
      - high
      - The predictor carries the describing-function gm1 from step 3 and is held against the tune bench's f0 and Vo2 amplitude. Step 4 adds the loop's settled state, and a tune prediction row of the project checks the predictor on the new gm1 in each CI run.
-     - Not built yet. Step 3, the equation (5) predictor held against the extracted tune figures, and step 4, the loop's settled state and the tune prediction row (``sizing:equation5`` in ``signoff/pending``).
+     - Partly built. The predictor carries the describing-function gm1 and is held against the extracted tune bench at every corner and at 0, 27 and 85 C in each signoff run. The f0 row tune_prediction is met (worst 6.6 %). The amplitude row tune_amplitude_prediction misses at fast and at tt, 0 C (worst 14.4 %, case P4) and is a stretch row until the linear gm1. The loop's settled state comes with step 4.
    * - R18
      - The settled gm1 R1 spreads from 0.76 at slow to 1.29 at fast at 4 MHz, so a replica preset of 1.00 leaves envelope errors of up to 19 % and t90 of 5.1 to 8.3 us. The R1-fault copy oscillates once gm1 reaches 4.77 / R1 at slow, so a start-up gain of 5 on that preset lets the fault pass.
      - high
@@ -197,3 +197,49 @@ These cases were found while the tables of step 2 were built and checked, by the
      - low
      - Not fixed. At the nine other points of the direct check the difference is under 0.5 % (``doc/gmid.md``, checks against a second simulation).
      - ``tests/test_tables_direct.py::test_drain_conductance_at_nanoamps``, listed as ``miss:gmid_junction_gds``.
+
+
+Predictor
+---------
+
+These cases were found while the equation (5) predictor of step 3 was built and held against the tune bench, the Verilog-A model and the formulas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A numpy float minus a ``poly1d`` subtracts from each coefficient, so the characteristic polynomial built with a scaled gm1 was wrong and every root came out at -0.5 +- 0.87j of the scaled frequency. No gm1 crossed the j-omega axis.
+     - high
+     - Fixed. The polynomial is built with ``np.polymul`` and ``np.polysub`` on plain floats.
+     - ``tests/test_condition.py::test_growth_rate_of_equation_6`` and ``test_settled_scale_without_delay`` against equation (6) in closed form.
+   * - P2
+     - ngspice prints "Warning: singular matrix" before gmin stepping clears the operating point of the first cut, and the tool's log check took it for an error, so predict stopped on the schematic.
+     - medium
+     - Fixed. A singular-matrix line that ngspice marks as a warning is not an error; a failed gmin or source stepping still is.
+     - ``tests/test_tables.py::test_singular_matrix_warning_that_gmin_stepping_clears``.
+   * - P3
+     - C12 read from Y12 at 10 GHz, where gm1 has rolled off, misses the coupling that reaches node 1 through the fold, and the model then scales that coupling with gm1. At the top of the range the extracted f0 came out 10 to 16 % low.
+     - high
+     - Fixed. A fifth copy holds node 2 0.6 V off its level, which steers the pair off, and its Y12 gives the coupling that does not scale with gm1.
+     - The project's row tune_prediction in every signoff run (worst 6.6 %), and ``tests/test_predict_model.py``.
+   * - P4
+     - The first-harmonic describing function of a hard-limiting, asymmetric gm1 misses the settled Vo2 amplitude by up to 14.4 % (fast, 0 C). A copy with a symmetric characteristic is missed by 13 % the other way, and a harmonic balance with the static characteristics does not match the transients either.
+     - medium
+     - Not fixed. The next step replaces the limiting pair by a linear gm1 under an amplitude loop. The row tune_amplitude_prediction is printed as a stretch row, because the locked pending list admits no new row.
+     - The row tune_amplitude_prediction in every signoff run, and ``doc/predictor.md``, the amplitude of a limiting gm1.
+   * - P5
+     - A netlist whose nodes sit near a rail gives a one-sided DC sweep, and the slope at the operating point was then read from the end of the sweep. The first behavioural view, with every node at 0 V, read gm1 5 % low with no error.
+     - high
+     - Fixed. A sweep must reach 0.1 V either side of the operating level, or predict stops with an error. The behavioural view returns its passives to a mid-supply node, as the cell does.
+     - ``tests/test_condition.py::test_sweep_off_centre_fails``.
+   * - P6
+     - Equation (5)'s condition reads 0 for the extracted first cut at 3 and 12 uA, where the cell oscillates, because it counts the node 2 loss and not the loop delay.
+     - low
+     - No fix needed. The CSV prints it as eq5_condition beside the growth rate of the extended equation, and ``doc/predictor.md`` explains the difference.
+     - ``tests/test_condition.py::test_condition_agrees_with_the_roots`` where both apply.

@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from sizing import gmid, operating, tables
+from sizing import gmid, kit, operating, predict, tables
 
 
 class Usage(ValueError):
@@ -56,7 +56,26 @@ def lookup(argv):
     return 0
 
 
-STEPS = {"lookup": lookup, "tables": tables.main}
+def prediction(argv):
+    parser = Parser(prog="sizing predict")
+    parser.add_argument("netlist")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--itune", required=True)
+    parser.add_argument("--folder", default="build/predict")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--osdi", action="append", default=[])
+    args = parser.parse_args(argv)
+
+    point = predict.corner(args.corner, args.temp)
+    itunes = predict.parse_itune(args.itune)
+    folder = f"{args.folder}/{point.name}_{point.temp:g}"
+    results = predict.predict(args.netlist, point, itunes, folder, jobs=args.jobs, osdi=args.osdi)
+    sys.stdout.write(predict.csv(results))
+    return 0
+
+
+STEPS = {"lookup": lookup, "predict": prediction, "tables": tables.main}
 
 
 def main(argv):
@@ -65,7 +84,7 @@ def main(argv):
         return 2
     try:
         return STEPS[argv[0]](argv[1:])
-    except (Usage, gmid.OutOfGrid, gmid.TableError) as error:
+    except (Usage, gmid.OutOfGrid, gmid.TableError, predict.PredictError, kit.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

@@ -9,11 +9,11 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SECTIONS = ("typ", "wcs", "bcs")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# a log line that makes a run worthless
+# a log line that makes a run worthless; a singular-matrix warning that gmin stepping then clears is not one
 ERROR = re.compile(
     r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"unknown model type|unable to find definition|could not find|no such (command|vector)|is not a valid|"
-    r"undefined parameter|unable to open|too (few|many) parameters|singular matrix|no convergence|"
+    r"undefined parameter|unable to open|too (few|many) parameters|(?<!warning: )singular matrix|no convergence|"
     r"gmin stepping failed|source stepping failed",
     re.I,
 )
@@ -47,9 +47,10 @@ def header(process, temp, res=None, cap=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
+def spiceinit(folder, extra=()):
     osdi = root() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    lines += [f"osdi {Path(path).resolve()}" for path in extra]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -57,11 +58,14 @@ def errors(log):
     return [line.strip() for line in log.splitlines() if ERROR.search(line)]
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", osdi=()):
     """Run a deck in batch mode in its own folder, one thread. Returns the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SpiceError(f"{path}: no such compiled model")
+    spiceinit(folder, osdi)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")

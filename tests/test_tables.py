@@ -148,3 +148,11 @@ def test_log_errors():
     assert kit.errors("No. of Data Rows : 3\nid = 1e-6\n") == []
     with pytest.raises(ValueError):
         kit.header("nokit", 27)
+
+
+def test_singular_matrix_warning_that_gmin_stepping_clears():
+    log = "Warning: singular matrix:  check node n.x1.xr1s2.nr1#i2\n\nNote: Starting dynamic gmin stepping\n"
+    assert kit.errors(log) == []
+    assert kit.errors("singular matrix: check node a\n") == ["singular matrix: check node a"]
+    failed = log + "Warning: Dynamic gmin stepping failed\n"
+    assert kit.errors(failed) == ["Warning: Dynamic gmin stepping failed"]

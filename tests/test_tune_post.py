@@ -62,3 +62,53 @@ def test_operating_values_missing(tmp_path):
     (tmp_path / "operating.sp").write_text(".param iref_nom = 5u\n")
     with pytest.raises(ValueError, match="itune_low"):
         operating.read(tmp_path / "operating.sp")
+
+
+# prediction figures
+
+class End:
+    def __init__(self, f0, amplitude):
+        self.f0 = f0
+        self.amplitude = amplitude
+
+
+MEASURED = {"f_low_mhz": 1.5, "f_high_mhz": 8.0, "vo2_low_v": 0.45, "vo2_high_v": 0.5}
+
+
+@pytest.mark.parametrize("low, high", [(1.1015, 1.02), (1.02, 1.1015), (0.8985, 1.02), (1.02, 0.8985)])
+def test_prediction_error_takes_the_larger_end(low, high):
+    rows = [End(1.5e6 * low, 0.45 * high), End(8.0e6 * high, 0.5 * low)]
+    compared = tune_post.compare(MEASURED, rows)
+    assert compared["f_error_pct"] == pytest.approx(10.15, rel=1e-6, abs=0)
+    assert compared["vo2_error_pct"] == pytest.approx(10.15, rel=1e-6, abs=0)
+    assert compared["f_error_pct"] > 10
+    assert compared["f_low_predicted_mhz"] == pytest.approx(1.5 * low, rel=1e-9, abs=0)
+
+
+def test_prediction_error_just_inside():
+    rows = [End(1.5e6 * 1.0985, 0.45 * 0.9015), End(8.0e6, 0.5)]
+    compared = tune_post.compare(MEASURED, rows)
+    assert compared["f_error_pct"] == pytest.approx(9.85, rel=1e-6, abs=0)
+    assert compared["vo2_error_pct"] == pytest.approx(9.85, rel=1e-6, abs=0)
+
+
+def test_no_amplitude_gives_nan():
+    compared = tune_post.compare(MEASURED, [End(1.5e6, math.nan), End(8e6, 0.5)])
+    assert math.isnan(compared["vo2_error_pct"])
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "hot"},
+                                         {"SIGNOFF_CORNER": "nokit", "SIGNOFF_TEMP": "27"},
+                                         {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}])
+def test_prediction_that_cannot_run_prints_nan(tmp_path, capsys, monkeypatch, environment):
+    write(tmp_path / "tune_low.txt", 1.5e6, 0.35, 60e-6)
+    write(tmp_path / "tune_high.txt", 9e6, 0.35, 300e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    tune_post.main()
+    out = capsys.readouterr().out
+    assert "f_low_mhz = 1.5" in out
+    assert all(f"{name} = nan" in out for name in tune_post.PREDICTED)

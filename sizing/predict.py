@@ -1,0 +1,615 @@
+"""f0, growth and amplitude of vdta_osc from the extended equation (5), with parasitics read at the ports."""
+
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from sizing import kit, operating
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "vdta_osc.limits.toml"
+PORTS = ("vdd", "vss", "en", "iref", "itune", "vo1", "vo2", "vo3", "vo4")
+LOAD = 50e-15
+
+# paper's nodes 1 to 4 and the outputs on them
+NODES = ("vo1", "vo2", "vo4", "vo3")
+
+AC_POINTS = 20
+SWEEP_STEP = 0.01
+SWEEP_SPAN = 1.2
+RAIL_MARGIN = 0.05
+GM2_SPAN = 0.15
+GM2_STEP = 0.002
+# node 2 offset that steers the gm1 pair fully, to measure the coupling that bypasses it
+STEER = 0.6
+STEERED_SLOPE = 0.1
+
+
+class PredictError(ValueError):
+    """A netlist, corner or argument that predict cannot use."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+def corner(name, temp=None, limits=LIMITS):
+    """A corner of the specification, with its temperature optionally replaced."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PredictError(f"{limits}: {error}") from None
+    for entry in table.get("corner", []):
+        if entry.get("name") == name:
+            return Corner(
+                name=name,
+                process=entry["process"],
+                vdd=float(entry["vdd"]),
+                temp=float(entry["temp"] if temp is None else temp),
+                res=entry.get("res", "typ"),
+                cap=entry.get("cap", "typ"),
+            )
+    names = ", ".join(entry.get("name", "?") for entry in table.get("corner", []))
+    raise PredictError(f"corner {name!r} is not in {Path(limits).name} ({names})")
+
+
+def check_netlist(path):
+    """The netlist must hold vdta_osc with the cell's port order."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictError(f"{path}: no such netlist")
+    text = path.read_text(errors="replace")
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\s*\.subckt\s+vdta_osc\b([^\n]*)", joined, re.I | re.M)
+    if match is None:
+        raise PredictError(f"{path}: no vdta_osc subcircuit")
+    ports = tuple(word.lower() for word in match.group(1).split() if "=" not in word)
+    if ports[: len(PORTS)] != PORTS or len(ports) != len(PORTS):
+        raise PredictError(f"{path}: vdta_osc ports are {' '.join(ports)}, not {' '.join(PORTS)}")
+    return path.resolve()
+
+
+def parse_itune(text):
+    values = []
+    for item in text.split(","):
+        try:
+            value = operating.number(item)
+        except ValueError:
+            raise PredictError(f"itune list {text!r} does not parse") from None
+        if not 0 < value < 1e-3:
+            raise PredictError(f"itune {item!r} is outside 0 to 1 mA")
+        values.append(value)
+    if not values:
+        raise PredictError("empty itune list")
+    return values
+
+
+# oscillation condition
+
+def oscillation_condition(gm1, r1, c1, c2, r_vx=math.inf, alpha1=1.0):
+    """True where the s term of equation (5) is negative, so the loop grows.
+
+    alpha1 gm1 R1' must exceed 1 + C1' R1' / (C2' R_vx); with R_vx open that is gm1 R1' > 1.
+    """
+    for name, value in (("gm1", gm1), ("r1", r1), ("c1", c1), ("c2", c2), ("r_vx", r_vx), ("alpha1", alpha1)):
+        if not (isinstance(value, (int, float)) and value > 0 and not math.isnan(value)):
+            raise PredictError(f"{name} = {value!r} is not a positive number")
+    loss = c1 * r1 / (c2 * r_vx) if math.isfinite(r_vx) else 0.0
+    return alpha1 * gm1 * r1 > 1.0 + loss
+
+
+# decks
+
+def header(point, netlist):
+    lines = [kit.header(point.process, point.temp, point.res, point.cap).rstrip()]
+    lines.append(f".param vdd={point.vdd:g}")
+    lines.append(f".include {netlist}")
+    return "\n".join(lines) + "\n"
+
+
+def bias(tag, itune, iref):
+    return (
+        f"Iref{tag} vdd iref{tag} {iref:g}\n"
+        f"Itune{tag} vdd itune{tag} {itune:g}\n"
+    )
+
+
+def operating_deck(point, netlist, itune, iref):
+    nodes = " ".join(PORTS[5:])
+    loads = "".join(f"Cl{index} {name} 0 {LOAD:g}\n" for index, name in enumerate(PORTS[5:], 1))
+    lets = "".join(f"let {name}_dc = v({name})\nprint {name}_dc\n" for name in PORTS[5:])
+    return (
+        "* vdta_osc operating point for predict\n"
+        + header(point, netlist)
+        + f"Vdd vdd 0 {point.vdd:g}\nVen en 0 {point.vdd:g}\n"
+        + bias("", itune, iref)
+        + f"X1 vdd 0 en iref itune {nodes} vdta_osc\n"
+        + loads
+        + ".control\nset num_threads=1\nop\n" + lets + ".endc\n.end\n"
+    )
+
+
+def held_copy(copy, itune, iref, levels, driven=None):
+    """One copy of the cell with every node held by a source; the driven node also carries ac 1."""
+    lines = [bias(copy, itune, iref).rstrip()]
+    for node in NODES:
+        ac = " ac 1" if node == driven else ""
+        lines.append(f"Vh{copy}{node} {node}_{copy} 0 dc {levels[node]:.9g}{ac}")
+        lines.append(f"Cl{copy}{node} {node}_{copy} 0 {LOAD:g}")
+    ports = " ".join(f"{name}_{copy}" for name in PORTS[5:])
+    lines.append(f"X{copy} vdd 0 en iref{copy} itune{copy} {ports} vdta_osc")
+    return lines
+
+
+def admittance_deck(point, netlist, itune, iref, levels, steered):
+    """Copies 1 to 4 drive nodes 1 to 4 at the operating point; copy 5 drives node 2 with gm1 steered off."""
+    lines = ["* vdta_osc port admittances for predict", header(point, netlist).rstrip()]
+    lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}"]
+    for copy, driven in enumerate(NODES, 1):
+        lines += held_copy(copy, itune, iref, levels, driven)
+    lines += held_copy(5, itune, iref, dict(levels, vo2=steered), "vo2")
+    currents = [f"i(vh{copy}{node})" for copy in range(1, 5) for node in NODES] + ["i(vh5vo1)"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"ac dec {AC_POINTS} 1k 10g",
+        "wrdata admittance.txt " + " ".join(f"real({name}) imag({name})" for name in currents),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def characteristic_deck(point, netlist, itune, iref, levels, sweep):
+    """gm1 against node 2 and gm2 against node 1, each with the other node held."""
+    low, high = sweep
+    lines = ["* vdta_osc large-signal transconductors for predict", header(point, netlist).rstrip()]
+    lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}"]
+    lines += held_copy(1, itune, iref, levels)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"dc Vh1vo2 {low:.6g} {high:.6g} {SWEEP_STEP:g}",
+        "wrdata characteristic.txt i(vh1vo1)",
+        f"dc Vh1vo1 {levels['vo1'] - GM2_SPAN:.6g} {levels['vo1'] + GM2_SPAN:.6g} {GM2_STEP:g}",
+        "wrdata characteristic2.txt i(vh1vo2)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise kit.SpiceError(f"{path}: not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != count:
+            raise kit.SpiceError(f"{path}:{number}: {len(fields)} columns, expected {count}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise kit.SpiceError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if len(rows) < 3 or not np.all(np.isfinite(data)):
+        raise kit.SpiceError(f"{path}: too short or not finite")
+    return data
+
+
+# measurement at one itune
+
+def centred(offsets, node, reach=0.1):
+    """A sweep must run at least reach either side of the operating level, which a node near a rail denies."""
+    if not (offsets[0] <= -reach and offsets[-1] >= reach):
+        raise PredictError(f"{node} sits within {reach:g} V of the end of its sweep ({offsets[0]:.3g} to {offsets[-1]:.3g} V)")
+    return offsets
+
+
+@dataclass
+class Ports:
+    itune: float
+    levels: dict
+    frequency: np.ndarray
+    admittance: np.ndarray  # [frequency, row, column], current into row per volt at column
+    sweep: np.ndarray  # node 2 offset from its level
+    current: np.ndarray  # current that the node 1 holder drives in, from its level
+    steer: float  # node 2 offset of the steered copy
+    bypass: np.ndarray  # Y12 of the steered copy
+    sweep2: np.ndarray  # node 1 offset
+    current2: np.ndarray  # current that the node 2 holder drives in
+
+    def slope(self, offset=0.0):
+        """gm1, the slope of the node 1 current against node 2."""
+        return float(np.interp(offset, self.sweep, np.gradient(self.current, self.sweep)))
+
+    def slope2(self):
+        """gm2, the slope of the node 2 current against node 1, with its sign turned."""
+        return -float(np.interp(0.0, self.sweep2, np.gradient(self.current2, self.sweep2)))
+
+    def reduced(self):
+        """Admittance of nodes 1 and 2 with nodes 3 and 4 left to their loads."""
+        y = self.admittance
+        inner = np.linalg.solve(y[:, 2:, 2:], y[:, 2:, :2])
+        return y[:, :2, :2] - y[:, :2, 2:] @ inner
+
+    def at(self, frequency):
+        """Full admittance at one frequency, interpolated in log frequency."""
+        scale = np.log(self.frequency)
+        out = np.empty((4, 4), complex)
+        for row in range(4):
+            for column in range(4):
+                values = self.admittance[:, row, column]
+                out[row, column] = np.interp(math.log(frequency), scale, values.real) + 1j * np.interp(
+                    math.log(frequency), scale, values.imag
+                )
+        return out
+
+
+def measure(netlist, point, itune, iref, folder, osdi=()):
+    folder = Path(folder)
+    log = kit.run(operating_deck(point, netlist, itune, iref), folder, "op", osdi)
+    found = kit.values(log)
+    try:
+        levels = {name: found[f"{name}_dc"] for name in PORTS[5:]}
+    except KeyError as error:
+        raise kit.SpiceError(f"{folder / 'op'}.sp: no operating level of {error.args[0]}") from None
+
+    steered = min(levels["vo2"] + STEER, point.vdd - RAIL_MARGIN)
+    low = max(RAIL_MARGIN, levels["vo2"] - SWEEP_SPAN)
+    high = min(point.vdd - RAIL_MARGIN, levels["vo2"] + SWEEP_SPAN)
+    kit.run(admittance_deck(point, netlist, itune, iref, levels, steered), folder, "admittance", osdi)
+    kit.run(characteristic_deck(point, netlist, itune, iref, levels, (low, high)), folder, "characteristic", osdi)
+
+    data = read_columns(folder / "admittance.txt", 1 + 34)
+    frequency = data[:, 0]
+    values = data[:, 1::2] + 1j * data[:, 2::2]
+    admittance = np.empty((len(frequency), 4, 4), complex)
+    for copy in range(4):
+        for row in range(4):
+            admittance[:, row, copy] = -values[:, 4 * copy + row]
+    bypass = -values[:, 16]
+
+    swept = read_columns(folder / "characteristic.txt", 2)
+    sweep = centred(swept[:, 0] - levels["vo2"], "node 2")
+    current = -swept[:, 1]
+    current = current - np.interp(0.0, sweep, current)
+    swept = read_columns(folder / "characteristic2.txt", 2)
+    sweep2 = centred(swept[:, 0] - levels["vo1"], "node 1")
+    current2 = -swept[:, 1]
+    current2 = current2 - np.interp(0.0, sweep2, current2)
+    return Ports(itune, levels, frequency, admittance, sweep, current, steered - levels["vo2"], bypass, sweep2, current2)
+
+
+# model of nodes 1 and 2
+
+@dataclass
+class Model:
+    """Nodes 1 and 2 as equation (5) with a pole on each transconductor and C12."""
+
+    gm1: float  # slope of the gm1 characteristic at the operating point
+    alpha1: float
+    tau1: float
+    gm2: float
+    beta1: float
+    tau2: float
+    r1: float
+    c1: float
+    c2: float
+    r_vx: float
+    c12: float
+    c21: float
+    frequency: float = 0.0
+
+    def polynomial(self, scale=1.0):
+        """Characteristic polynomial in s, highest power first, with gm1 scaled."""
+        g1 = float(scale * self.alpha1 * self.gm1)
+        g2 = float(self.beta1 * self.gm2)
+        pole1 = [self.tau1, 1.0]
+        pole2 = [self.tau2, 1.0]
+        node1 = np.polysub(np.polymul([self.c1 + self.c12, 1.0 / self.r1], pole1), [g1])
+        forward1 = np.polysub([g1], np.polymul([self.c12, 0.0], pole1))
+        forward2 = np.polysub([-g2], np.polymul([self.c21, 0.0], pole2))
+        node2 = [self.c2, 1.0 / self.r_vx]
+        return np.polysub(np.polymul(np.polymul(node1, node2), pole2), np.polymul(forward1, forward2))
+
+    def admittance(self, s, scale=1.0):
+        g1 = scale * self.alpha1 * self.gm1 / (1 + s * self.tau1)
+        g2 = self.beta1 * self.gm2 / (1 + s * self.tau2)
+        return np.array(
+            [
+                [1 / self.r1 + s * (self.c1 + self.c12) - g1, g1 - s * self.c12],
+                [-g2 - s * self.c21, 1 / self.r_vx + s * self.c2],
+            ]
+        )
+
+
+def dominant(roots):
+    """The complex root of greatest real part, in the upper half plane."""
+    roots = np.asarray(roots, complex)
+    upper = roots[roots.imag > 0]
+    if len(upper) == 0:
+        raise PredictError("no oscillatory root")
+    return complex(upper[np.argmax(upper.real)])
+
+
+def growth(model, scale=1.0):
+    coefficients = model.polynomial(scale)
+    degree = len(coefficients) - 1
+    reference = 2 * math.pi * max(model.frequency, 1e3)
+    scaled = coefficients * reference ** np.arange(degree, -1, -1)
+    return reference * dominant(np.roots(scaled / np.max(np.abs(scaled))))
+
+
+def settled_scale(model, low=1e-3, high=50.0):
+    """The gm1 scale at which the dominant root reaches the j-omega axis."""
+    def real(scale):
+        try:
+            return growth(model, scale).real
+        except PredictError:
+            return -math.inf
+
+    grid = np.geomspace(low, high, 200)
+    signs = np.array([real(scale) for scale in grid])
+    crossing = np.nonzero((signs[:-1] < 0) & (signs[1:] >= 0))[0]
+    if len(crossing) == 0:
+        raise PredictError("the dominant root does not cross the j-omega axis for any gm1")
+    index = crossing[0]
+    return optimize.brentq(real, grid[index], grid[index + 1], xtol=1e-12, rtol=1e-10)
+
+
+def local(ports, frequency):
+    """Equation (5)'s parameters matched to the measured ports at one frequency.
+
+    gm1 is the slope of the DC characteristic. The part of Y12 that does not pass through the
+    gm1 pair is read from a copy whose pair is steered off, scaled by what is left of the slope
+    there, and becomes C12. The pole of each transconductor takes the rest of its phase at this
+    frequency. A coupling from node 1 into node 2 is left in beta1 and tau2, because gm2 is a
+    hundred times larger than any such term.
+    """
+    y = ports.reduced()
+    scale = np.log(ports.frequency)
+    point = np.log(frequency)
+    if not scale[0] <= point <= scale[-1]:
+        raise PredictError(f"{frequency:.4g} Hz is outside the measured band")
+
+    def at(values):
+        return complex(np.interp(point, scale, values.real), np.interp(point, scale, values.imag))
+
+    omega = 2 * math.pi * frequency
+    gm1 = ports.slope()
+    gm2 = ports.slope2()
+    if gm1 <= 0 or gm2 <= 0:
+        raise PredictError(f"transconductances of the wrong sign (gm1 {gm1:.3g} S, gm2 {gm2:.3g} S)")
+    left = ports.slope(ports.steer) / gm1
+    if abs(left) > STEERED_SLOPE:
+        raise PredictError(f"gm1 keeps {100 * left:.0f} % of its slope with node 2 {ports.steer:.2f} V off its level")
+
+    node1 = at(y[:, 0, 0] + y[:, 0, 1])
+    node2 = at(y[:, 1, 1])
+    through = at(y[:, 0, 1])
+    steered = at(ports.bypass)
+    forward1 = (through - steered) / (1 - left)
+    coupling = left * forward1 - steered
+    c12 = coupling.imag / omega
+    forward1 -= coupling.real
+    forward2 = -at(y[:, 1, 0])
+    if node1.real <= 0 or node1.imag <= 0 or node2.imag <= 0:
+        raise PredictError(f"node 1 or node 2 is not a lossy capacitance at {frequency:.4g} Hz")
+    if forward1.real <= 0 or forward2.real <= 0:
+        raise PredictError(f"a transconductor has turned over by {frequency:.4g} Hz")
+
+    lag1 = -forward1.imag / forward1.real
+    lag2 = -forward2.imag / forward2.real
+    return Model(
+        gm1=gm1,
+        alpha1=forward1.real * (1 + lag1 ** 2) / gm1,
+        tau1=lag1 / omega + 0.0,
+        gm2=gm2,
+        beta1=forward2.real * (1 + lag2 ** 2) / gm2,
+        tau2=lag2 / omega + 0.0,
+        r1=1.0 / node1.real,
+        c1=node1.imag / omega,
+        c2=node2.imag / omega,
+        r_vx=1.0 / node2.real if node2.real > 0 else math.inf,
+        c12=c12,
+        c21=0.0,
+        frequency=frequency,
+    )
+
+
+def ideal_frequency(ports):
+    """sqrt(gm1 gm2 / C1 C2) / 2 pi from the low-frequency ports, to start the iteration."""
+    y = ports.reduced()
+    omega = 2 * math.pi * ports.frequency
+    gm1 = float(abs(y[0, 0, 1]))
+    gm2 = float(abs(y[0, 1, 0]))
+    middle = len(omega) // 2
+    c1 = float((y[middle, 0, 0] + y[middle, 0, 1]).imag / omega[middle])
+    c2 = float(y[middle, 1, 1].imag / omega[middle])
+    if min(gm1, gm2, c1, c2) <= 0:
+        raise PredictError("ports without gain or capacitance")
+    return math.sqrt(gm1 * gm2 / (c1 * c2)) / (2 * math.pi)
+
+
+def converge(ports, solve, frequency, tolerance=1e-7, limit=60):
+    """Repeat solve(model) -> (root, extra) with the model taken at the root's frequency."""
+    for _ in range(limit):
+        model = local(ports, frequency)
+        root, extra = solve(model)
+        following = root.imag / (2 * math.pi)
+        if following <= 0:
+            raise PredictError("no oscillatory root")
+        if abs(following - frequency) <= tolerance * frequency:
+            return local(ports, following), root, extra
+        frequency = following
+    raise PredictError(f"the root's frequency does not settle in {limit} steps")
+
+
+# describing function of gm1
+
+def describing(sweep, current, amplitude, points=256):
+    """Fundamental transconductance of the characteristic at node 2 amplitude A, with its DC shift."""
+    theta = (np.arange(points) + 0.5) * 2 * math.pi / points
+    sine = np.sin(theta)
+
+    def mean(shift):
+        return float(np.mean(np.interp(shift + amplitude * sine, sweep, current)))
+
+    reach = min(-sweep[0], sweep[-1]) - amplitude
+    if reach <= 0:
+        raise PredictError(f"node 2 amplitude {amplitude:.3g} V runs off the swept characteristic")
+    low, high = -reach, reach
+    if mean(low) * mean(high) > 0:
+        raise PredictError(f"no DC level of node 2 balances gm1 at {amplitude:.3g} V")
+    shift = optimize.brentq(mean, low, high, xtol=1e-7)
+    fundamental = 2 * float(np.mean(np.interp(shift + amplitude * sine, sweep, current) * sine))
+    return fundamental / amplitude, shift
+
+
+def settled_amplitude(sweep, current, target):
+    """Smallest node 2 amplitude at which the describing-function gm1 falls to target."""
+    largest = 0.98 * min(-sweep[0], sweep[-1])
+    grid = np.linspace(0.002, largest, 240)
+    values = []
+    for amplitude in grid:
+        try:
+            values.append(describing(sweep, current, amplitude)[0] - target)
+        except PredictError:
+            values.append(math.nan)
+    values = np.array(values)
+    falling = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    if len(falling) == 0:
+        return math.nan
+    index = falling[0]
+    return optimize.brentq(
+        lambda amplitude: describing(sweep, current, amplitude)[0] - target, grid[index], grid[index + 1], xtol=1e-6
+    )
+
+
+# one row
+
+@dataclass
+class Row:
+    itune: float
+    model: Model
+    enable: Model
+    start: complex
+    scale: float
+    f0: float
+    amplitude: float
+    phases: tuple = field(default=())
+    peaks: tuple = field(default=())
+
+
+def phases(ports, model, scale, omega):
+    """Output phases and peaks per volt of node 2 at the settled root, nodes 3 and 4 from the measured ports."""
+    s = 1j * omega
+    y2 = model.admittance(s, scale)
+    v1 = 1.0
+    v2 = -y2[1, 0] * v1 / y2[1, 1]
+    y = ports.at(omega / (2 * math.pi))
+    drive = y[2:, :2].copy()
+    drive[0, :] *= scale
+    v34 = np.linalg.solve(y[2:, 2:], -drive @ np.array([v1, v2]))
+    nodes = {"vo1": v1, "vo2": v2, "vo4": v34[0], "vo3": v34[1]}
+    angles = []
+    for name in ("vo1", "vo2", "vo3", "vo4"):
+        angle = math.degrees(np.angle(nodes[name] / v1)) % 360.0
+        angles.append(angle - 360.0 if angle else 0.0)
+    peaks = [abs(nodes[name] / v2) for name in ("vo1", "vo2", "vo3", "vo4")]
+    return tuple(angles), tuple(peaks)
+
+
+def settle_at(model):
+    scale = settled_scale(model)
+    return growth(model, scale), scale
+
+
+def row(netlist, point, itune, iref, folder, osdi=()):
+    ports = measure(netlist, point, itune, iref, folder, osdi)
+    guess = ideal_frequency(ports)
+    enable, start, _ = converge(ports, lambda model: (growth(model), None), guess)
+    model, settled, scale = converge(ports, settle_at, guess)
+    amplitude = settled_amplitude(ports.sweep, ports.current, scale * model.gm1)
+    angles, peaks = phases(ports, model, scale, settled.imag)
+    return Row(itune, model, enable, start, scale, settled.imag / (2 * math.pi), amplitude, angles, peaks)
+
+
+COLUMNS = (
+    "itune_ua", "f0_mhz", "vo2_peak_v", "gm1_r1_settled", "sigma_per_us", "damping", "k",
+    "c12_ff", "r_vx_mohm", "alpha1", "beta1", "tau1_ps", "tau2_ps", "gm1_us", "gm2_us",
+    "r1_kohm", "c1_pf", "c2_ff", "eq5_condition", "phase_vo1_deg", "phase_vo2_deg",
+    "phase_vo3_deg", "phase_vo4_deg", "vo1_peak_mv", "vo3_peak_mv", "vo4_peak_mv",
+)
+
+
+def values(result):
+    model = result.model
+    omega = 2 * math.pi * result.f0
+    peak = result.amplitude
+    enable = result.enable
+    condition = oscillation_condition(enable.gm1, enable.r1, enable.c1, enable.c2, enable.r_vx, enable.alpha1)
+    return {
+        "itune_ua": result.itune * 1e6,
+        "f0_mhz": result.f0 / 1e6,
+        "vo2_peak_v": peak,
+        "gm1_r1_settled": result.scale * model.gm1 * model.r1,
+        "sigma_per_us": result.start.real / 1e6,
+        "damping": -result.start.real / abs(result.start),
+        "k": omega * model.c1 * model.r1,
+        "c12_ff": model.c12 * 1e15,
+        "r_vx_mohm": model.r_vx / 1e6,
+        "alpha1": model.alpha1,
+        "beta1": model.beta1,
+        "tau1_ps": model.tau1 * 1e12,
+        "tau2_ps": model.tau2 * 1e12,
+        "gm1_us": model.gm1 * 1e6,
+        "gm2_us": model.gm2 * 1e6,
+        "r1_kohm": model.r1 / 1e3,
+        "c1_pf": model.c1 * 1e12,
+        "c2_ff": model.c2 * 1e15,
+        "eq5_condition": int(condition),
+        "phase_vo1_deg": result.phases[0],
+        "phase_vo2_deg": result.phases[1],
+        "phase_vo3_deg": result.phases[2],
+        "phase_vo4_deg": result.phases[3],
+        "vo1_peak_mv": 1e3 * peak * result.peaks[0],
+        "vo3_peak_mv": 1e3 * peak * result.peaks[2],
+        "vo4_peak_mv": 1e3 * peak * result.peaks[3],
+    }
+
+
+def predict(netlist, point, itunes, folder, iref=None, jobs=1, osdi=()):
+    netlist = check_netlist(netlist)
+    if iref is None:
+        iref = operating.read()["iref_nom"]
+    folder = Path(folder)
+    tasks = [(netlist, point, itune, iref, folder / f"itune_{index}", osdi) for index, itune in enumerate(itunes)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(lambda task: row(*task), tasks))
+
+
+def csv(results):
+    lines = [",".join(COLUMNS)]
+    for result in results:
+        figures = values(result)
+        lines.append(",".join(f"{figures[name]:.6g}" for name in COLUMNS))
+    return "\n".join(lines) + "\n"

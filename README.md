@@ -29,7 +29,7 @@ The first cut is described in doc/first-cut.md, with its hand calculation and it
 
 ## Building and testing
 
-    make        # build/venv, the gm/ID tables in build/tables and the layout build/gds/vdta_osc.gds
+    make        # build/venv, the gm/ID tables in build/tables, the layout build/gds/vdta_osc.gds and the Verilog-A model build/osdi/zc_vdta.osdi
     make test   # the same, then the Python tests and signoff run signoff/vdta_osc.toml
 
 The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make` installs the pinned packages of requirements.txt into build/venv, which the tune bench's post script and the tool use, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
@@ -45,6 +45,12 @@ The tool is the package sizing/, run as `build/venv/bin/python -m sizing STEP`. 
 
 `lookup` prints `id_w_ua_per_um`, `gm_id_per_v`, `gm_gds`, `ft_mhz`, `cgg_ff_per_um` and `vth_v`, and with `--gm-id` in place of `--vgs` also `vgs_v`. L takes SPICE suffixes. For the pmos every voltage and current is a magnitude, so `--vgs 0.8` means a gate 0.8 V below the source. A point outside the grid, a temperature without a table, an unknown device or corner is an error with exit status 2, never an extrapolation.
 
+The step `predict` takes any netlist that holds vdta_osc with the cell's ports (the schematic, the extracted netlist of a signoff run, or the behavioural view in veriloga/) and predicts the oscillator over the itune range at a corner of the specification:
+
+    build/venv/bin/python -m sizing predict design/vdta_osc.spice --corner slow --temp 85 --itune 0.2u,1u,3u,12u
+
+It reads the corner's process, supply, resistor and capacitor sections from signoff/vdta_osc.limits.toml, measures the port admittances and the large-signal gm1 of the netlist in ngspice, and writes CSV on standard output with one row for each itune: f0, the Vo2 amplitude, the settled gm1 R1', the growth rate and damping at enable, k, the parameters of equation (5) and the four output phases. doc/predictor.md explains the method and its accuracy. The tune bench runs it on its own extracted netlist and prints the prediction errors.
+
 pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, checks against a second simulation).
 
 ## Layout
@@ -54,7 +60,8 @@ pygmid reads the tables and interpolates the capacitances and voltages. Currents
 | design/ | the hand-written schematic netlist vdta_osc.spice, which LVS compares |
 | layout/ | the KLayout Python generator of the whole block |
 | benches/ | ngspice decks |
-| sizing/ | the Python package: the first-cut hand calculation, the gm/ID tables and the lookup command |
+| sizing/ | the Python package: the first-cut hand calculation, the gm/ID tables, the lookup command and the predictor |
+| veriloga/ | the Verilog-A ZC-VDTA of hybrid matrix (1) with the positive copy, and a behavioural vdta_osc built on it, a view for the tool that is never signed off |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests |
 | doc/ | design notes, the gm/ID charts with their script, and the review table design_review.rst |

@@ -27,3 +27,14 @@ Both .ci/run figures are from clean clones of main with an empty HOME, during st
 
 The tables take 567 MB on disk. Sweeping eight VSB values rather than the four that the tables need at least doubles the sweeps, and the eight were kept because the followers and the gm2 pair sit at VSB of 0.6 to 1.65 V. At 2 cores the build stays under the 5 minutes set for it, so no axis was coarsened.
 
+
+## Predictor
+
+The tune bench's post runs predict at both ends of the itune range on the netlist of its own run, and the tune prediction rows add the runs at 27 C, so the spec check now makes twelve extracted tune runs. Figures from `signoff run signoff/vdta_osc.toml` on 8 cores during step 3, and from one predict started alone on the same machine.
+
+| Step | Runs | Wall time |
+|---|---|---|
+| predict at slow and 85 C, itune 0.2, 1, 3 and 12 uA, extracted netlist, one thread | 1 | 88 s, 0.6 of one extracted tune run |
+| predict in the tune post, two itune values, extracted netlist | 12 | 42 s each |
+| spec check with twelve tune runs and their posts, on 8 cores | 1 | 495 s |
+| faults check, the flipped oscillation condition in a copy | 1 | 21 s |
