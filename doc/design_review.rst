@@ -229,10 +229,10 @@ These cases were found while the equation (5) predictor of step 3 was built and 
      - Fixed. A fifth copy holds node 2 0.6 V off its level, which steers the pair off, and its Y12 gives the coupling that does not scale with gm1.
      - The project's row tune_prediction in every signoff run (worst 6.6 %), and ``tests/test_predict_model.py``.
    * - P4
-     - The first-harmonic describing function of a hard-limiting, asymmetric gm1 misses the settled Vo2 amplitude by up to 14.4 % (fast, 0 C). A copy with a symmetric characteristic is missed by 13 % the other way, and a harmonic balance with the static characteristics does not match the transients either.
+     - The first-harmonic describing function of a hard-limiting, asymmetric gm1 misses the settled Vo2 amplitude by up to 14.4 % (fast, 0 C). A copy with a symmetric characteristic is missed by 13 % the other way. A replay of the settled transient traced it to gm1's phase: while the v- side carries the tail, the tail node follows node 2 and its charging current reaches node 1 (Im Y12 / w of +22 to +28 fF there, against -0.17 fF where the steered copy reads C12), together with the harmonics of the asymmetric square wave.
      - medium
-     - Not fixed. The next step replaces the limiting pair by a linear gm1 under an amplitude loop. The row tune_amplitude_prediction is printed as a stretch row, because the locked pending list admits no new row.
-     - The row tune_amplitude_prediction in every signoff run, and ``doc/predictor.md``, the amplitude of a limiting gm1.
+     - Not fixed. A harmonic balance with gm1 as its characteristic plus the measured C(u) met the low end within 3 % but missed the top of the range by 21 %, where the tail node slews, so it was not adopted. The next step replaces the limiting pair by a linear gm1 under an amplitude loop. The row tune_amplitude_prediction is printed as a stretch row, because the locked pending list admits no new row.
+     - The row tune_amplitude_prediction in every signoff run, ``doc/predictor_coupling.py``, and ``doc/predictor.md``, the amplitude of a limiting gm1.
    * - P5
      - A netlist whose nodes sit near a rail gives a one-sided DC sweep, and the slope at the operating point was then read from the end of the sweep. The first behavioural view, with every node at 0 V, read gm1 5 % low with no error.
      - high

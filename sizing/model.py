@@ -23,7 +23,6 @@ STEP = 1e-9
 # least vo2 amplitude that counts as settled is half of this
 EXPECTED = 0.02
 
-
 NetlistError = predict.PredictError
 
 

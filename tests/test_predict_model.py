@@ -119,3 +119,28 @@ def test_negative_copy_moves_vo4(tmp_path):
     assert abs(apart(simulated, NOMINAL["vo4"])) > 30.0
     assert abs(apart(predicted, NOMINAL["vo4"])) > 30.0
     assert abs(apart(predicted, simulated)) <= 5.0
+
+
+def test_parameters_read_back(tmp_path):
+    # each column of equation (5) against the value the model was given
+    given = values(0.5e-9, tau1=0.3e-9, c12=1e-15, rvx=5e6, c1p=0.2e-12, c2p=20e-15)
+    netlist = tmp_path / "vdta_osc_model.spice"
+    netlist.write_text(substituted(given))
+    (row,) = predict.predict(netlist, predict.corner("tt"), [ITUNE], tmp_path / "predict", osdi=(model.OSDI,))
+    read = row.model
+    print(f"\nread back: tau1 {read.tau1 * 1e12:.1f} ps, tau2 {read.tau2 * 1e12:.1f} ps, c12 {read.c12 * 1e15:.3f} fF, "
+          f"r_vx {read.r_vx / 1e6:.3f} MOhm, r1 {read.r1 / 1e3:.2f} kOhm, c1 {read.c1 * 1e12:.4f} pF, "
+          f"c2 {read.c2 * 1e15:.2f} fF, gm1 {read.gm1 * 1e6:.4f} uS, gm2 {read.gm2 * 1e6:.2f} uS")
+
+    load = predict.LOAD
+    assert read.tau1 == pytest.approx(0.3e-9, rel=0.02, abs=0)
+    assert read.tau2 == pytest.approx(0.5e-9, rel=0.02, abs=0)
+    assert read.c12 == pytest.approx(1e-15, rel=0.05, abs=0)
+    assert read.r_vx == pytest.approx(5e6, rel=0.02, abs=0)
+    assert read.r1 == pytest.approx(file_value("r1"), rel=0.01, abs=0)
+    assert read.c1 == pytest.approx(file_value("c1") + 0.2e-12 + load, rel=0.01, abs=0)
+    assert read.c2 == pytest.approx(file_value("c2") + 20e-15 + load, rel=0.01, abs=0)
+    assert read.gm1 == pytest.approx(given["gm1"], rel=0.01, abs=0)
+    assert read.gm2 == pytest.approx(file_value("gm2_per_amp") * ITUNE, rel=0.01, abs=0)
+    assert read.alpha1 == pytest.approx(1.0, rel=0.02, abs=0)
+    assert read.beta1 == pytest.approx(1.0, rel=0.02, abs=0)

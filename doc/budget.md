@@ -38,3 +38,4 @@ The tune bench's post runs predict at both ends of the itune range on the netlis
 | predict in the tune post, two itune values, extracted netlist | 12 | 42 s each |
 | spec check with twelve tune runs and their posts, on 8 cores | 1 | 495 s |
 | faults check, the flipped oscillation condition in a copy | 1 | 21 s |
+| .ci/run on a clean clone of step 3's first commit, 8 cores, with a study sharing the machine | 1 | 755 s |

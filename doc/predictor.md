@@ -4,7 +4,7 @@
 
     build/venv/bin/python -m sizing predict design/vdta_osc.spice --corner slow --temp 85 --itune 0.2u,1u,3u,12u
 
-The corner's process, supply, resistor and capacitor sections come from signoff/vdta_osc.limits.toml, and `--temp` replaces its temperature. Every run uses the bench's 50 fF loads, iref from design/operating.sp and one ngspice thread, and writes its decks under `--folder` (build/predict by default).
+The corner's process, supply, resistor and capacitor sections come from signoff/vdta_osc.limits.toml, and `--temp` replaces its temperature. The behavioural view also needs its compiled model, `--osdi build/osdi/zc_vdta.osdi`. Every run uses the bench's 50 fF loads, iref from design/operating.sp and one ngspice thread, and writes its decks under `--folder` (build/predict by default).
 
 ## Measurement at the ports
 
@@ -104,18 +104,25 @@ Against the extracted tune transients, from the signoff run of this step (`signo
 
 f0 holds the 10 % of the project's tune_prediction row everywhere, with 3.4 points to spare at fast and 0 C. The Vo2 amplitude misses 10 % at fast (0 and 27 C) and at tt, 0 C.
 
-Against the Verilog-A model (tests/test_predict_model.py, a symmetric tanh gm1 of 1.3 / R1 at itune = 3 uA), predict and an ngspice transient of the model agree on f0 within +1.4 % at tau2 = 0.2 ns and +2.7 % at 0.5 ns, on Vo2 within -2.8 % and -4.7 %, and on every output phase within 0.05 degrees. With the paper's negative copy, both put Vo4 at -92 degrees. In tests/test_condition.py the roots give exactly gm1 R1 = 1 - k w tau for a pole on gm2, against the 1 / (1 + k w tau) of the design review's R9, which is 7.5 % higher at k w tau = 0.26.
+Against the Verilog-A model (tests/test_predict_model.py, a symmetric tanh gm1 of 1.3 / R1 at itune = 3 uA), predict and an ngspice transient of the model agree on f0 within +1.4 % at tau2 = 0.2 ns and +2.7 % at 0.5 ns, on Vo2 within -2.8 % and -4.7 %, and on every output phase within 0.05 degrees. With the paper's negative copy, both put Vo4 at -92 degrees. Given tau1 = 0.3 ns, tau2 = 0.5 ns, C12 = 1 fF and R_vx = 5 MOhm, predict reads back 300.6 ps, 497.7 ps, 1.000 fF and 5.000 MOhm, and R1', C1', C2', gm1 and gm2 within 0.6 % (``test_parameters_read_back``). In tests/test_condition.py the roots give exactly gm1 R1 = 1 - k w tau for a pole on gm2, against the 1 / (1 + k w tau) of the design review's R9, which is 7.5 % higher at k w tau = 0.26.
 
 ## The amplitude of a limiting gm1
 
-The describing function keeps the fundamental only. The first cut's pair limits hard between -2.29 and +0.99 uA about its operating point (tt, 27 C), because the fold's sink and load put the operating point 0.65 uA off the middle of the 3.29 uA swing, so its current is an asymmetric square wave with a second harmonic of about 60 % of the fundamental. In the transient that gives 12 % of second harmonic on Vo2 and 25 % on Vo1, and those harmonics come back through gm1. Runs of the schematic at tt and itune = 0.2 uA show how far this moves the amplitude:
+The describing function keeps the fundamental and takes gm1 as a static characteristic with the small-signal lag of the operating point. The first cut's pair breaks both assumptions. It limits hard between -2.29 and +0.99 uA about its operating point (tt, 27 C), because the fold's sink and load put the operating point 0.65 uA off the middle of the 3.29 uA swing, so its current is an asymmetric square wave with a second harmonic of about 60 % of the fundamental. And while the v- side carries the tail, the tail node follows node 2, and the current that charges it reaches node 1 through the fold. `doc/predictor_coupling.py` shows the second effect: at tt, itune = 0.2 uA and 1.654 MHz, Im Y12 / w is -0.05 fF at the operating point and -0.17 fF with the pair steered by +0.6 V, where the steered copy reads C12, but +22 to +28 fF from 0.25 V below the operating point down, so gm1 leads node 2 there.
 
-| gm1 load | Characteristic (uA) | Transient f0 (MHz), Vo2 (V) | predict | Harmonic balance, 5 harmonics |
-|---|---|---|---|---|
-| 4.5 uA (first cut) | -2.29, +0.99 | 1.654, 0.388 | 1.760, 0.336 | 1.565, 0.434 |
-| 4.0 uA | -1.74, +1.54 | 1.848, 0.377 | 1.779, 0.427 | 1.677, 0.458 |
+A replay found the term. The settled node voltages of a schematic transient (tt, 0.2 uA) were driven onto a held copy, whose holders then drew under 1.3 nA at every harmonic, so the replayed state is the cell's own. Against that replay the model's gm2, node 2 admittance, DC shift and nodes 3 and 4 were within about 1 nA, and gm1's fundamental lagged by 0.33 degrees, 4.6 nA in quadrature. Because |V2 / V1| is about 16 at that point, 4.6 nA is 0.37 uS at node 1, 6.7 % of 1 / R1. In a harmonic balance each 0.1 degree of gm1 lead moved f0 by +1.2 % and the amplitude by -2.3 %.
 
-A transient of one held copy with node 2 driven by the measured sine gave a fundamental gm1 current within 1 to 2.4 % of the static describing function, so the pair's own dynamics are not the cause. A harmonic balance with the static characteristics and the measured Y at each harmonic does not match the transients either, and was not adopted. The error therefore depends on how hard and how unevenly gm1 limits, which the next step removes with a linear gm1 under an amplitude loop. Until then the project's tune_amplitude_prediction row is a stretch row, printed in every signoff run but not gating, because the locked pending list admits no new row. The tune_prediction row for f0 gates.
+| Model of gm1, schematic at tt | 0.2 uA: f0 (MHz), Vo2 (V) | 12 uA: f0, Vo2 |
+|---|---|---|
+| transient (tune bench) | 1.654, 0.388 | 9.252, 0.368 |
+| describing function, as predict | 1.760, 0.336 | 9.489, 0.323 |
+| harmonic balance, static characteristic, 5 harmonics | 1.565, 0.434 | |
+| harmonic balance, i1(u) + C(u) du/dt, 3 harmonics | 1.686, 0.368 | 9.988, 0.290 |
+| harmonic balance, i1(u) + C(u) du/dt, 5 harmonics | 1.670, 0.376 | 9.940, 0.294 |
+
+With gm1 taken as its characteristic plus the measured C(u) times the slew of node 2, the low end comes within 1 % in f0 and 3 % in amplitude, but the top of the range moves away (8 % and 21 %), where the tail node's charging current at 9 MHz is a large part of the 3.29 uA tail and no longer follows a small-signal C(u). predict therefore keeps the first-harmonic describing function, whose two errors partly cancel on the first cut. The rows are from scratch runs of this step with the scripts described above, not from committed tools, except the first two rows and `doc/predictor_coupling.py`.
+
+The error belongs to a pair that switches its whole tail at f0 with its tail node following node 2. The next step replaces it by a linear gm1 under an amplitude loop, which keeps the pair in its linear range, and its tail node should be kept from following node 2. Until then the project's tune_amplitude_prediction row is a stretch row, printed in every signoff run but not gating, because the locked pending list admits no new row. The tune_prediction row for f0 gates.
 
 ## Run time
 
