@@ -48,3 +48,14 @@ def test_no_amplitude_above_the_small_signal_gain():
 def test_amplitude_off_the_sweep_fails():
     with pytest.raises(predict.PredictError, match="runs off"):
         predict.describing(SWEEP, limiter(1e-6, 1e-6), 1.3)
+
+
+def test_rising_crossing_of_a_dead_zone_is_skipped():
+    # N(A) is zero inside the dead zone, rises and falls again; only the falling crossing is stable
+    dead = np.clip(np.sign(SWEEP) * np.maximum(np.abs(SWEEP) - 0.05, 0.0) * 10e-6, -1e-6, 1e-6)
+    target = 3e-6
+    amplitude = predict.settled_amplitude(SWEEP, dead, target)
+    gain, _ = predict.describing(SWEEP, dead, amplitude)
+    assert gain == pytest.approx(target, rel=1e-3, abs=0)
+    assert predict.describing(SWEEP, dead, 1.05 * amplitude)[0] < target
+    assert predict.describing(SWEEP, dead, 0.95 * amplitude)[0] > target

@@ -84,7 +84,7 @@ The extracted loop is the same at DC. What changes is the phase of the gm1 path 
 | C12, -1.70 to -0.52 fF | 6.46 | 0.359 |
 | C1', C2', R1', alpha1, beta1 | 7.01 to 7.14 | 0.43 to 0.44 |
 
-So the lag that layout adds inside gm1 takes about 1.4 MHz, and the higher R_vx of the extracted node 2 about 0.9 MHz (node 2's loss leads the loop and offsets part of the delay). This is the coupling into the pair's nets that tests/test_coupling.py measures (fa-ta 0.53 fF and bm-fa 0.20 fF, miss:c12_layout). Most of it lands on the pair's own nets, so it shows up as lag of the gm1 path (tau1) rather than as C12. The split between tau1 and C12 rests on the steered copy, whose pair sits at another bias, so the two rows are not independent.
+Taken alone, the lag that layout adds inside gm1 costs about 1.4 MHz, and the higher R_vx of the extracted node 2 about 0.9 MHz (node 2's loss leads the loop and offsets part of the delay). The two do not add, because each moves the gm1 at which the loop settles. This is the coupling into the pair's nets that tests/test_coupling.py measures (fa-ta 0.53 fF and bm-fa 0.20 fF, miss:c12_layout). Most of it lands on the pair's own nets, so it shows up as lag of the gm1 path (tau1) rather than as C12. The split between tau1 and C12 rests on the steered copy, whose pair sits at another bias, so the two rows are not independent.
 
 ## Accuracy
 
