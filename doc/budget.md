@@ -39,3 +39,6 @@ The tune bench's post runs predict at both ends of the itune range on the netlis
 | spec check with twelve tune runs and their posts, on 8 cores | 1 | 495 s |
 | faults check, the flipped oscillation condition in a copy | 1 | 21 s |
 | .ci/run on a clean clone of step 3's first commit, 8 cores, with a study sharing the machine | 1 | 755 s |
+| .ci/run on a clean clone at f76af68 held to 2 cores (`taskset -c 0,1`): tables 237 s, pytest 130 s, spec check 1407 s | 1 | 1812 s |
+
+On 2 cores CI now takes 30 of the 60 minutes. The twelve tune runs and their predict posts are the spec check's 1407 s, and DRC, which starts beside them, took 180 s instead of 9.
