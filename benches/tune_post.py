@@ -1,5 +1,6 @@
 """Tune bench figures from its two waveforms, after the oscillation guard, and the tool's prediction of them."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -38,6 +39,9 @@ def figures(folder, expected):
 def error_pct(predicted, measured):
     """Larger relative error of the two tuning ends, in percent."""
     errors = [abs(p / m - 1) for p, m in zip(predicted, measured)]
+    # max() keeps or drops a nan by its place in the list
+    if not all(math.isfinite(error) for error in errors):
+        return math.nan
     return 100 * max(errors)
 
 

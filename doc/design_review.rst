@@ -243,3 +243,8 @@ These cases were found while the equation (5) predictor of step 3 was built and 
      - low
      - No fix needed. The CSV prints it as eq5_condition beside the growth rate of the extended equation, and ``doc/predictor.md`` explains the difference.
      - ``tests/test_condition.py::test_condition_agrees_with_the_roots`` where both apply.
+   * - P7
+     - The tune post took the larger of the two ends' errors with ``max()``, which keeps a nan only when it comes first. A prediction with no amplitude at the high end then printed the low end's error and could pass.
+     - high
+     - Fixed. Any error that is not finite makes the figure nan.
+     - ``tests/test_tune_post.py::test_no_amplitude_at_either_end_gives_nan`` and ``test_unmeasured_end_gives_nan``, each with the nan at either end.

@@ -92,9 +92,18 @@ def test_prediction_error_just_inside():
     assert compared["vo2_error_pct"] == pytest.approx(9.85, rel=1e-6, abs=0)
 
 
-def test_no_amplitude_gives_nan():
-    compared = tune_post.compare(MEASURED, [End(1.5e6, math.nan), End(8e6, 0.5)])
+@pytest.mark.parametrize("low, high", [(math.nan, 0.5), (0.45, math.nan)])
+def test_no_amplitude_at_either_end_gives_nan(low, high):
+    compared = tune_post.compare(MEASURED, [End(1.5e6, low), End(8e6, high)])
     assert math.isnan(compared["vo2_error_pct"])
+    assert compared["f_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ends", [("f_low_mhz",), ("f_high_mhz",)])
+def test_unmeasured_end_gives_nan(ends):
+    measured = dict(MEASURED, **{name: math.nan for name in ends})
+    compared = tune_post.compare(measured, [End(1.5e6, 0.45), End(8e6, 0.5)])
+    assert math.isnan(compared["f_error_pct"])
 
 
 @pytest.mark.parametrize("environment", [{}, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "hot"},
