@@ -92,11 +92,6 @@ def fundamental(time, value, f0, start, stop):
     return math.degrees(math.atan2(-b, a))
 
 
-def wrap(degrees):
-    """Into (-360, 0]."""
-    return -((-degrees) % 360.0) + 0.0
-
-
 def transient(netlist, itune, folder, params=None, osdi=OSDI, stop=STOP, step=STEP, expected=EXPECTED):
     """Run the oscillator at itune (A) and measure f0, the vo2 amplitude and the phases against vo1."""
     folder = Path(folder)
@@ -104,5 +99,5 @@ def transient(netlist, itune, folder, params=None, osdi=OSDI, stop=STOP, step=ST
     time, vectors = wf.read_wrdata(folder / "model.txt", OUTPUTS)
     settled = wf.settle(time, vectors["vo2"], expected)
     raw = {name: fundamental(time, vectors[name], settled.f0, settled.start, settled.stop) for name in OUTPUTS}
-    phases = {name: wrap(raw[name] - raw["vo1"]) for name in OUTPUTS}
+    phases = {name: predict.wrap(raw[name] - raw["vo1"]) for name in OUTPUTS}
     return Result(settled.f0, settled.amplitude, phases, settled.start, settled.stop)

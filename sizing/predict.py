@@ -216,6 +216,25 @@ def read_columns(path, count):
 
 # measurement at one itune
 
+def interpolate(frequencies, values, frequency):
+    """values[frequency, ...] at one frequency, linear in log frequency, inside the measured band."""
+    scale = np.log(frequencies)
+    point = math.log(frequency)
+    if not scale[0] <= point <= scale[-1]:
+        raise PredictError(f"{frequency:.4g} Hz is outside the measured band")
+    columns = values.reshape(len(frequencies), -1).T
+    out = [np.interp(point, scale, column.real) + 1j * np.interp(point, scale, column.imag) for column in columns]
+    return np.array(out).reshape(values.shape[1:])
+
+
+def characteristic(path, level):
+    """Offsets from the held level and the holder's current from its value there."""
+    swept = read_columns(path, 2)
+    offsets = swept[:, 0] - level
+    current = -swept[:, 1]
+    return offsets, current - np.interp(0.0, offsets, current)
+
+
 def centred(offsets, node, reach=0.1):
     """A sweep must run at least reach either side of the operating level, which a node near a rail denies."""
     if not (offsets[0] <= -reach and offsets[-1] >= reach):
@@ -251,16 +270,8 @@ class Ports:
         return y[:, :2, :2] - y[:, :2, 2:] @ inner
 
     def at(self, frequency):
-        """Full admittance at one frequency, interpolated in log frequency."""
-        scale = np.log(self.frequency)
-        out = np.empty((4, 4), complex)
-        for row in range(4):
-            for column in range(4):
-                values = self.admittance[:, row, column]
-                out[row, column] = np.interp(math.log(frequency), scale, values.real) + 1j * np.interp(
-                    math.log(frequency), scale, values.imag
-                )
-        return out
+        """Full admittance at one frequency."""
+        return interpolate(self.frequency, self.admittance, frequency)
 
 
 def measure(netlist, point, itune, iref, folder, osdi=()):
@@ -287,14 +298,10 @@ def measure(netlist, point, itune, iref, folder, osdi=()):
             admittance[:, row, copy] = -values[:, 4 * copy + row]
     bypass = -values[:, 16]
 
-    swept = read_columns(folder / "characteristic.txt", 2)
-    sweep = centred(swept[:, 0] - levels["vo2"], "node 2")
-    current = -swept[:, 1]
-    current = current - np.interp(0.0, sweep, current)
-    swept = read_columns(folder / "characteristic2.txt", 2)
-    sweep2 = centred(swept[:, 0] - levels["vo1"], "node 1")
-    current2 = -swept[:, 1]
-    current2 = current2 - np.interp(0.0, sweep2, current2)
+    sweep, current = characteristic(folder / "characteristic.txt", levels["vo2"])
+    sweep2, current2 = characteristic(folder / "characteristic2.txt", levels["vo1"])
+    centred(sweep, "node 2")
+    centred(sweep2, "node 1")
     return Ports(itune, levels, frequency, admittance, sweep, current, steered - levels["vo2"], bypass, sweep2, current2)
 
 
@@ -315,7 +322,6 @@ class Model:
     c2: float
     r_vx: float
     c12: float
-    c21: float
     frequency: float = 0.0
 
     def polynomial(self, scale=1.0):
@@ -326,9 +332,8 @@ class Model:
         pole2 = [self.tau2, 1.0]
         node1 = np.polysub(np.polymul([self.c1 + self.c12, 1.0 / self.r1], pole1), [g1])
         forward1 = np.polysub([g1], np.polymul([self.c12, 0.0], pole1))
-        forward2 = np.polysub([-g2], np.polymul([self.c21, 0.0], pole2))
         node2 = [self.c2, 1.0 / self.r_vx]
-        return np.polysub(np.polymul(np.polymul(node1, node2), pole2), np.polymul(forward1, forward2))
+        return np.polysub(np.polymul(np.polymul(node1, node2), pole2), np.polymul(forward1, [-g2]))
 
     def admittance(self, s, scale=1.0):
         g1 = scale * self.alpha1 * self.gm1 / (1 + s * self.tau1)
@@ -336,7 +341,7 @@ class Model:
         return np.array(
             [
                 [1 / self.r1 + s * (self.c1 + self.c12) - g1, g1 - s * self.c12],
-                [-g2 - s * self.c21, 1 / self.r_vx + s * self.c2],
+                [-g2, 1 / self.r_vx + s * self.c2],
             ]
         )
 
@@ -384,15 +389,8 @@ def local(ports, frequency):
     frequency. A coupling from node 1 into node 2 is left in beta1 and tau2, because gm2 is a
     hundred times larger than any such term.
     """
-    y = ports.reduced()
-    scale = np.log(ports.frequency)
-    point = np.log(frequency)
-    if not scale[0] <= point <= scale[-1]:
-        raise PredictError(f"{frequency:.4g} Hz is outside the measured band")
-
-    def at(values):
-        return complex(np.interp(point, scale, values.real), np.interp(point, scale, values.imag))
-
+    y = interpolate(ports.frequency, ports.reduced(), frequency)
+    steered = complex(interpolate(ports.frequency, ports.bypass, frequency))
     omega = 2 * math.pi * frequency
     gm1 = ports.slope()
     gm2 = ports.slope2()
@@ -402,15 +400,14 @@ def local(ports, frequency):
     if abs(left) > STEERED_SLOPE:
         raise PredictError(f"gm1 keeps {100 * left:.0f} % of its slope with node 2 {ports.steer:.2f} V off its level")
 
-    node1 = at(y[:, 0, 0] + y[:, 0, 1])
-    node2 = at(y[:, 1, 1])
-    through = at(y[:, 0, 1])
-    steered = at(ports.bypass)
+    node1 = y[0, 0] + y[0, 1]
+    node2 = y[1, 1]
+    through = y[0, 1]
     forward1 = (through - steered) / (1 - left)
     coupling = left * forward1 - steered
     c12 = coupling.imag / omega
     forward1 -= coupling.real
-    forward2 = -at(y[:, 1, 0])
+    forward2 = -y[1, 0]
     if node1.real <= 0 or node1.imag <= 0 or node2.imag <= 0:
         raise PredictError(f"node 1 or node 2 is not a lossy capacitance at {frequency:.4g} Hz")
     if forward1.real <= 0 or forward2.real <= 0:
@@ -430,7 +427,6 @@ def local(ports, frequency):
         c2=node2.imag / omega,
         r_vx=1.0 / node2.real if node2.real > 0 else math.inf,
         c12=c12,
-        c21=0.0,
         frequency=frequency,
     )
 
@@ -519,6 +515,11 @@ class Row:
     peaks: tuple = field(default=())
 
 
+def wrap(degrees):
+    """A phase into (-360, 0]."""
+    return -((-degrees) % 360.0) + 0.0
+
+
 def phases(ports, model, scale, omega):
     """Output phases and peaks per volt of node 2 at the settled root, nodes 3 and 4 from the measured ports."""
     s = 1j * omega
@@ -530,10 +531,7 @@ def phases(ports, model, scale, omega):
     drive[0, :] *= scale
     v34 = np.linalg.solve(y[2:, 2:], -drive @ np.array([v1, v2]))
     nodes = {"vo1": v1, "vo2": v2, "vo4": v34[0], "vo3": v34[1]}
-    angles = []
-    for name in ("vo1", "vo2", "vo3", "vo4"):
-        angle = math.degrees(np.angle(nodes[name] / v1)) % 360.0
-        angles.append(angle - 360.0 if angle else 0.0)
+    angles = [wrap(math.degrees(np.angle(nodes[name] / v1))) for name in ("vo1", "vo2", "vo3", "vo4")]
     peaks = [abs(nodes[name] / v2) for name in ("vo1", "vo2", "vo3", "vo4")]
     return tuple(angles), tuple(peaks)
 

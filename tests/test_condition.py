@@ -53,7 +53,7 @@ def test_condition_agrees_with_the_roots():
 def plain(gm1, r1, c1, c2, gm2=330e-6, tau2=0.0, r_vx=math.inf):
     return predict.Model(
         gm1=gm1, alpha1=1.0, tau1=0.0, gm2=gm2, beta1=1.0, tau2=tau2, r1=r1, c1=c1, c2=c2,
-        r_vx=r_vx, c12=0.0, c21=0.0, frequency=4e6,
+        r_vx=r_vx, c12=0.0, frequency=4e6,
     )
 
 

@@ -41,7 +41,7 @@ gm1 and gm2 are the DC slopes of the two characteristics at the operating point.
 | alpha1, tau1 | the rest of Y12: its magnitude over gm1, and its phase as a first-order pole |
 | beta1, tau2 | -Y21, in the same way; a coupling from node 1 into node 2 stays in them, because gm2 is a hundred times larger |
 
-Because the parameters move with frequency (the vcm1 follower and the fold show up below a few megahertz), they are taken again at each root's frequency until the frequency changes by less than 1e-7. The first cut's transconductors are not first-order: Y12's phase grows faster than linearly with frequency, so a pole fitted over a band missed the measured Y by 2 % and was dropped for the matched one.
+Because the parameters move with frequency (the vcm1 follower and the fold show up below a few megahertz), they are taken again at each root's frequency until the frequency changes by less than 1e-7. The first cut's transconductors are not first-order: Y12's phase grows faster than linearly with frequency, so a pole fitted over a band missed the measured Y by 2 % (a scratch fit on the schematic at tt and 3 uA during this step) and was dropped for the matched one.
 
 ## Settled state and start-up
 
@@ -53,7 +53,7 @@ The growth rate sigma and the damping are those of the dominant root at m = 1, t
 
 ## Oscillation condition
 
-`oscillation_condition` is the check in the form of equation (5): the loop grows when its s term is negative, that is when alpha1 gm1 R1' > 1 + C1' R1' / (C2' R_vx). With R_vx open this is gm1 R1' > 1. The CSV prints it at enable as eq5_condition. It is the paper's condition and ignores the delays, so it can disagree with the roots. At slow, 85 C and 3 or 12 uA it reads 0 for the extracted first cut, because R_vx of 8.0 and 2.6 MOhm asks for alpha1 gm1 R1' above about 1.9 and 3.8 against 1.6 at enable, yet the cell oscillates, since the loop delay lowers the gain it needs more than the node 2 loss raises it. tests/test_condition.py checks it at gm1 R1' of 1.01 and 0.99 with and without node 2 loss, and the fault flip_oscillation_condition of signoff/vdta_osc.toml plants tests/faults/flip_oscillation_condition.patch, which flips its sense, in a copy. With the patch six of those tests fail, and signoff's faults check reports the fault caught.
+`oscillation_condition` is the check in the form of equation (5): the loop grows when its s term is negative, that is when alpha1 gm1 R1' > 1 + C1' R1' / (C2' R_vx). With R_vx open this is gm1 R1' > 1. The CSV prints it at enable as eq5_condition. It is the paper's condition and ignores the delays, so it can disagree with the roots. At slow, 85 C and 3 or 12 uA it reads 0 for the extracted first cut, because R_vx of 8.0 and 2.6 MOhm asks for alpha1 gm1 R1' above about 1.9 and 3.8 against 1.6 at enable (the four-itune run of the run-time section below), yet the cell oscillates, since the loop delay lowers the gain it needs more than the node 2 loss raises it. tests/test_condition.py checks it at gm1 R1' of 1.01 and 0.99 with and without node 2 loss, and the fault flip_oscillation_condition of signoff/vdta_osc.toml plants tests/faults/flip_oscillation_condition.patch, which flips its sense, in a copy. With the patch six of those tests fail, and signoff's faults check reports the fault caught.
 
 ## Worked example: slow, 85 C, itune = 12 uA
 
