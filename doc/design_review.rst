@@ -36,7 +36,7 @@ Findings
      - k = w C1 R1 follows R1 C1, and at the fast corner rhigh is 0.80 and cmim 0.90 of typical, so k = 30 falls to 21.5. The k term alone is then 2.66 of the specification's 3 degrees, and the node 3 pole adds to it on the Vo4 to Vo1 step.
      - high
      - R1 is drawn in rppd (+-10 %), k is sized at the fast corner with the node 3 term included, and the phase budget is split term by term.
-     - ``doc/first-cut.md``, k at each corner and phase budget. The rppd R1 gives k = 22.6 at the fast corner, and the worst step is 3.9 degrees from 90 in the hand calculation before mismatch, so the row is not met yet. Covered by ``tests/test_firstcut.py::test_k_follows_r1_c1_spread``, ``test_k_meets_phase_floor_at_fast_corner`` and ``test_k_phase_term_just_past_three_degrees``. The steady bench at the fast corner is not built yet and comes with step 4, the linear gm1, the amplitude loop and the steady bench.
+     - ``doc/first-cut.md``, k at each corner and phase budget. The rppd R1 gives k = 22.6 at the fast corner, and the worst step is 3.9 degrees from 90 in the hand calculation before mismatch, so the row is not met yet. Covered by ``tests/test_firstcut.py::test_k_follows_r1_c1_spread``, ``test_k_meets_phase_floor_at_fast_corner`` and ``test_k_phase_term_just_past_three_degrees``. The steady bench is built. On the first cut it prints nan, because there is no loop state to start from. On the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) the schematic's worst step at fast is 1.59 degrees from 90 (1.54 predicted), and after extraction a transient at tt and 3.17 uA (3.35 MHz) gave 3.4 degrees, so the row stays listed.
    * - R5
      - The Hdl21 venv fails to install and the emitter quietly writes the plain deck. CI stays green and the Hdl21 path is not run again.
      - high
@@ -66,7 +66,7 @@ Findings
      - With .ic on the AGC node at its settled value, gm1 R1' is 1 and the growth rate is zero. Each of the 30 samples and 3 corners of the steady bench either does not oscillate or grows from numerical residue.
      - high
      - The steady bench sets .ic on the whole predicted state without uic (the AGC node, node 2 at its DC level plus the predicted amplitude, nodes 1, 3 and 4 at their DC levels). It prints the amplitude drift, and a run that has not settled prints nan.
-     - Not built yet. Step 4, the linear gm1, the amplitude loop and the steady bench. The guard's answer to a run with no amplitude is covered by ``tests/test_waveform.py::test_dead_line``.
+     - ``benches/steady.py`` starts from the state that predict gives (control, integrator node, detector, node 2 at its DC level plus the amplitude, nodes 1, 3 and 4 at their DC levels) with .ic and without uic, and prints the drift. Covered by ``tests/test_bench.py::test_initial_conditions_hold_every_node_without_uic``, ``tests/test_steady.py::test_unsettled_run_prints_nan_for_every_figure`` and ``tests/test_waveform.py::test_dead_line``. From rest the candidate's loop takes 30 to 60 us (``doc/amplitude-loop.md``, settling and the start-up budget).
    * - R11
      - About 100 extracted devices at 1 ns steps cost about 1.8 s per simulated microsecond. With an itune search of 4 to 8 probes, the 33 steady runs alone take 38 to 65 minutes of ngspice, against 60 minutes for the whole CI run.
      - low
@@ -81,32 +81,32 @@ Findings
      - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
      - high
      - A triode degeneration takes its gate from the sources' common mode through a level shift, so that the loop sets its overdrive and the signal does not.
-     - Not built yet. Step 4, the linear gm1 and the amplitude loop, with the steady bench's THD at each corner (``spec:thd`` in ``signoff/pending``).
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 0.98, 1.29 and 1.34 % on the schematic at tt, slow and fast, from the predicted state. The steady bench's thd row stays listed until the candidate is the cell.
    * - R14
      - gm1 R1 = 5 at enable at the slow corner needs 42 uA on the z side, against the first cut's fixed 6 uA fold sink and 4.5 uA load. Node 1 goes to its limit, node 2 would sit about 1.6 V off against a 0.42 V window, and nothing oscillates.
      - high
      - The fold sink and load are fixed ratios of the loop-controlled current, so that only mismatch is left at z.
-     - Not built yet. Step 4, the linear gm1 and the amplitude loop, and step 5, the start-up bench from enable at each corner.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). Fold sinks and loads are copies of the diodes that carry the control current, plus a fixed 2 uA sunk through a replica of its load. With nodes 1 and 2 held at vcm1, the schematic at tt drives -24 nA into node 1 at the floor, -54 nA at a control of 1 V and -0.25 uA at 2 V. Under mismatch it moves by 0.1 to 0.3 uA, and the steady bench's samples did not settle in 20 of 30 (``spec:phase`` in ``signoff/pending``). The start-up bench from enable comes with step 5.
    * - R15
      - A 5 / 2 um pair with a start-up gain of 5, held by the loop at Vo2 = 0.35 V, gives 3.2, 4.3 and 4.8 % of third harmonic at Vo1 at slow, typical and fast, against the specification's 3 %.
      - high
      - The start-up gain comes from a boost that the loop removes, so that the steady pair keeps its overdrive, or the sizer caps Vo2 where the steady pair stays linear.
-     - Not built yet. Step 4, the steady bench's THD at each corner, and step 6, the sizer's THD estimate against it.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to a ceiling of 1.9 to 2.8 / R1 while the pair sees only a third of Vo2, so the pair stays linear at the settled 0.27 V (THD at Vo1 1.0 to 1.3 % on the schematic). The steady bench's thd row and the sizer's estimate (step 6) follow.
    * - R16
      - At a start-up gain of 5 each start-up clips node 2, and the loop must cut gm1 by about 25. In an envelope model the loop settles in 3.9 to 36 us depending on its form, plus about 1.5 us of bias wake-up, while ln 9 / sigma gives 1.5 us, 4 to 20 times short.
      - high
      - A proportional and integral loop with a ripple filter of at least second order and a short bias wake-up. The predictor models the loop as a state and takes t90 as wake-up plus growth plus loop settling.
-     - Not built yet. Step 4 adds the loop and its state to the predictor, and step 5, the start-up bench, runs the startup and startup_prediction rows at each corner.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``): a proportional and integral loop (1.2 MOhm, 8.3 pF) behind a three-pole ripple filter. predict gives its settled control and amplitude (``tests/test_loop.py``) but not t90. From a control 5 % off it settles in about 8 us and from rest in 30 to 60 us, so the 5 us row needs the preset of step 5.
    * - R17
      - The steady bench needs the settled AGC node and Vo2 amplitude, which only a describing-function gm1 gives, and the plan had put that model in the later sizer. Started from a guess, each of the 30 samples needs 10 to 36 us of loop settling against about 10 us simulated, and prints nan.
      - high
      - The predictor carries the describing-function gm1 from step 3 and is held against the tune bench's f0 and Vo2 amplitude. Step 4 adds the loop's settled state, and a tune prediction row of the project checks the predictor on the new gm1 in each CI run.
-     - Partly built. The predictor carries the describing-function gm1 and is held against the extracted tune bench at every corner and at 0, 27 and 85 C in each signoff run. The f0 row tune_prediction is met (worst 6.6 %). The amplitude row tune_amplitude_prediction misses at fast and at tt, 0 C (worst 14.4 %, case P4) and is a stretch row until the linear gm1. The loop's settled state comes with step 4.
+     - Partly built. The predictor carries the describing-function gm1 and is held against the extracted tune bench at every corner and at 0, 27 and 85 C in each signoff run. The f0 row tune_prediction is met (worst 6.6 %). The amplitude row tune_amplitude_prediction misses at fast and at tt, 0 C (worst 14.4 %, case P4) and is a stretch row until the linear gm1. predict now gives the loop's settled state for a cell that has one (control, detector level, DC levels, the amplitude that the detector holds), and the steady bench starts from it.
    * - R18
      - The settled gm1 R1 spreads from 0.76 at slow to 1.29 at fast at 4 MHz, so a replica preset of 1.00 leaves envelope errors of up to 19 % and t90 of 5.1 to 8.3 us. The R1-fault copy oscillates once gm1 reaches 4.77 / R1 at slow, so a start-up gain of 5 on that preset lets the fault pass.
      - high
      - The loop's range covers the spread over corners and itune, and t90 is budgeted as wake-up plus recovery from the worst preset error. The gm1 ceiling stays below the value at which the fault copy oscillates.
-     - Not built yet. Step 5, the start-up bench at each corner with the ``short_r1`` fault (``fault:short_r1`` in ``signoff/pending``).
+     - In the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) the loop's range runs from a floor of 0.16 to 0.22 / R1 to a ceiling of 1.87 to 2.80 / R1, against a settled gm1 R1 of 0.31 to 0.49 at 4 MHz and 0.14 to 0.77 over the itune range. The ceiling stays 2.6 times below the 4.8 / R1 at which the R1-fault copy oscillates at slow. The start-up bench with the fault comes with step 5.
    * - R19
      - An error at node 1 returns at node 2 multiplied by the ratio of the Vo2 to the Vo1 amplitude. At slow a 2 kOhm follower and a 1 kOhm switch put node 1 4 mV off, +12 % of the release amplitude and +30 % with a 2 % ratio error in gm2's loads, which costs 0.6 to 1.2 us.
      - medium
@@ -121,7 +121,7 @@ Findings
      - Vo2 is static during the hold, so a mean rectifier reads pi / 2 of its settled value and drives the fast corner to -12.9 % after an exact preset. An AC-coupled rectifier reads zero and drives +20 to +27 %.
      - medium
      - A DC-coupled peak detector, or rectifier and filter states held at the target reading with the proportional path off until one cycle after release.
-     - Not built yet. Step 5, the start-up bench at each corner.
+     - The candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) senses the peak with a DC-coupled follower on 2 pF, whose level predict gives and the steady bench presets. A peak-to-valley form was tried and taken out (``doc/amplitude-loop.md``, mismatch). The release from a held state comes with step 5.
    * - R22
      - At fast with a 200 kHz loop, a gm1 preset of 1.000 gives -10.17 % and t90 = 3.06 us, and 1.008 gives -9.90 % and 1.50 us. A 0.3 % change of amplitude halves t90, so no prediction holds it within 10 % near the band's edge.
      - high
@@ -146,7 +146,7 @@ A second review read the plan against the specification and found four more case
      - A slow amplitude loop passes every row, because no bench looks at the output between enable and the steady state.
      - high
      - The start-up bench takes THD and adjacent phase from 5 us after a real enable and prints nan when either misses its limit. The pending entry of the startup row carries this rule.
-     - Not built yet. Step 4, the amplitude loop, and step 5, the start-up bench (``spec:startup`` in ``signoff/pending``).
+     - The loop of the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) settles in about 8 us from a control 5 % off and in 30 to 60 us from rest, so the rule stays in the pending entry of the startup row, and the bench comes with step 5 (``spec:startup`` in ``signoff/pending``).
    * - 2
      - Signal current in a shared vcm turns the phase of Vo4 and feeds back into gm2. With R2 and R3 on vcm1, the delay bench on the schematic at tt gave 420,000 ppm of vcm1 per volt at node 4, and a transient at 5.1 MHz put two adjacent steps at 51 and 130 degrees.
      - high

@@ -29,6 +29,21 @@ GM2_STEP = 0.002
 # node 2 offset that steers the gm1 pair fully, to measure the coupling that bypasses it
 STEER = 0.6
 STEERED_SLOPE = 0.1
+# a loop's gm1 is read at a second control instead, and its slope there must differ this much
+CONTRAST = 0.4
+
+# amplitude loop: its control net, the range that predict searches, and the detector runs
+CONTROL = "vctl"
+CONTROL_GUESS = 1.0
+CONTROL_RANGE = (0.0, 2.4)
+CONTROL_POINTS = 9
+CONTROL_TOLERANCE = 2e-3
+CONTROL_STEPS = 4
+DETECTOR_AMPLITUDES = (0.15, 0.25, 0.35, 0.45)
+DETECTOR_TIME = 3e-6
+DETECTOR_WINDOW = 1e-6
+# detector nets whose settled levels start the benches
+DETECTOR_NODES = ("pk", "pkf")
 
 
 class PredictError(ValueError):
@@ -114,6 +129,8 @@ def oscillation_condition(gm1, r1, c1, c2, r_vx=math.inf, alpha1=1.0):
 
 def header(point, netlist):
     lines = [kit.header(point.process, point.temp, point.res, point.cap).rstrip()]
+    # the extracted cell at fast and 0 C needs more Newton steps for its operating point
+    lines.append(".option itl1=1000")
     lines.append(f".param vdd={point.vdd:g}")
     lines.append(f".include {netlist}")
     return "\n".join(lines) + "\n"
@@ -126,40 +143,56 @@ def bias(tag, itune, iref):
     )
 
 
-def operating_deck(point, netlist, itune, iref):
+def operating_deck(point, netlist, itune, iref, control=None):
     nodes = " ".join(PORTS[5:])
     loads = "".join(f"Cl{index} {name} 0 {LOAD:g}\n" for index, name in enumerate(PORTS[5:], 1))
     lets = "".join(f"let {name}_dc = v({name})\nprint {name}_dc\n" for name in PORTS[5:])
+    held = f"Vc x1.{CONTROL} 0 dc {control:.9g}\n" if control is not None else ""
     return (
         "* vdta_osc operating point for predict\n"
         + header(point, netlist)
         + f"Vdd vdd 0 {point.vdd:g}\nVen en 0 {point.vdd:g}\n"
         + bias("", itune, iref)
         + f"X1 vdd 0 en iref itune {nodes} vdta_osc\n"
+        + held
         + loads
         + ".control\nset num_threads=1\nop\n" + lets + ".endc\n.end\n"
     )
 
 
-def held_copy(copy, itune, iref, levels, driven=None):
-    """One copy of the cell with every node held by a source; the driven node also carries ac 1."""
+def held_copy(copy, itune, iref, levels, driven=None, control=None, source=None):
+    """One copy of the cell with every node held by a source; the driven node also carries ac 1.
+
+    control holds the loop's control net. source replaces node 2's holder: a value, or a
+    net after an arrow ("-> vo2_all") that node 2 follows through a zero-volt source.
+    """
     lines = [bias(copy, itune, iref).rstrip()]
     for node in NODES:
         ac = " ac 1" if node == driven else ""
-        lines.append(f"Vh{copy}{node} {node}_{copy} 0 dc {levels[node]:.9g}{ac}")
+        if node == "vo2" and source is not None and source.startswith("->"):
+            lines.append(f"Vh{copy}{node} {node}_{copy} {source[2:].strip()} dc 0")
+        else:
+            value = source if node == "vo2" and source is not None else f"dc {levels[node]:.9g}{ac}"
+            lines.append(f"Vh{copy}{node} {node}_{copy} 0 {value}")
         lines.append(f"Cl{copy}{node} {node}_{copy} 0 {LOAD:g}")
     ports = " ".join(f"{name}_{copy}" for name in PORTS[5:])
     lines.append(f"X{copy} vdd 0 en iref{copy} itune{copy} {ports} vdta_osc")
+    if control is not None:
+        lines.append(f"Vc{copy} x{copy}.{CONTROL} 0 dc {control:.9g}")
     return lines
 
 
-def admittance_deck(point, netlist, itune, iref, levels, steered):
-    """Copies 1 to 4 drive nodes 1 to 4 at the operating point; copy 5 drives node 2 with gm1 steered off."""
+def admittance_deck(point, netlist, itune, iref, levels, steered, control=None, other=None):
+    """Copies 1 to 4 drive nodes 1 to 4 at the operating point; copy 5 drives node 2 with gm1 steered off,
+    or, in a cell with a loop, with its control at the other end of the range."""
     lines = ["* vdta_osc port admittances for predict", header(point, netlist).rstrip()]
     lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}"]
     for copy, driven in enumerate(NODES, 1):
-        lines += held_copy(copy, itune, iref, levels, driven)
-    lines += held_copy(5, itune, iref, dict(levels, vo2=steered), "vo2")
+        lines += held_copy(copy, itune, iref, levels, driven, control)
+    if other is None:
+        lines += held_copy(5, itune, iref, dict(levels, vo2=steered), "vo2", control)
+    else:
+        lines += held_copy(5, itune, iref, levels, "vo2", other)
     currents = [f"i(vh{copy}{node})" for copy in range(1, 5) for node in NODES] + ["i(vh5vo1)"]
     lines += [
         ".control",
@@ -173,12 +206,12 @@ def admittance_deck(point, netlist, itune, iref, levels, steered):
     return "\n".join(lines) + "\n"
 
 
-def characteristic_deck(point, netlist, itune, iref, levels, sweep):
+def characteristic_deck(point, netlist, itune, iref, levels, sweep, control=None):
     """gm1 against node 2 and gm2 against node 1, each with the other node held."""
     low, high = sweep
     lines = ["* vdta_osc large-signal transconductors for predict", header(point, netlist).rstrip()]
     lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}"]
-    lines += held_copy(1, itune, iref, levels)
+    lines += held_copy(1, itune, iref, levels, control=control)
     lines += [
         ".control",
         "set num_threads=1",
@@ -251,9 +284,10 @@ class Ports:
     sweep: np.ndarray  # node 2 offset from its level
     current: np.ndarray  # current that the node 1 holder drives in, from its level
     steer: float  # node 2 offset of the steered copy
-    bypass: np.ndarray  # Y12 of the steered copy
+    bypass: np.ndarray  # Y12 of the steered copy, or of the copy at the other control
     sweep2: np.ndarray  # node 1 offset
     current2: np.ndarray  # current that the node 2 holder drives in
+    contrast: float | None = None  # gm1 of the copy at the other control over gm1 here
 
     def slope(self, offset=0.0):
         """gm1, the slope of the node 1 current against node 2."""
@@ -274,9 +308,9 @@ class Ports:
         return interpolate(self.frequency, self.admittance, frequency)
 
 
-def measure(netlist, point, itune, iref, folder, osdi=()):
+def measure(netlist, point, itune, iref, folder, osdi=(), control=None):
     folder = Path(folder)
-    log = kit.run(operating_deck(point, netlist, itune, iref), folder, "op", osdi)
+    log = kit.run(operating_deck(point, netlist, itune, iref, control), folder, "op", osdi)
     found = kit.values(log)
     try:
         levels = {name: found[f"{name}_dc"] for name in PORTS[5:]}
@@ -284,10 +318,14 @@ def measure(netlist, point, itune, iref, folder, osdi=()):
         raise kit.SpiceError(f"{folder / 'op'}.sp: no operating level of {error.args[0]}") from None
 
     steered = min(levels["vo2"] + STEER, point.vdd - RAIL_MARGIN)
+    other = None
+    if control is not None:
+        middle = 0.5 * (CONTROL_RANGE[0] + CONTROL_RANGE[1])
+        other = CONTROL_RANGE[1] if control < middle else CONTROL_RANGE[0]
     low = max(RAIL_MARGIN, levels["vo2"] - SWEEP_SPAN)
     high = min(point.vdd - RAIL_MARGIN, levels["vo2"] + SWEEP_SPAN)
-    kit.run(admittance_deck(point, netlist, itune, iref, levels, steered), folder, "admittance", osdi)
-    kit.run(characteristic_deck(point, netlist, itune, iref, levels, (low, high)), folder, "characteristic", osdi)
+    kit.run(admittance_deck(point, netlist, itune, iref, levels, steered, control, other), folder, "admittance", osdi)
+    kit.run(characteristic_deck(point, netlist, itune, iref, levels, (low, high), control), folder, "characteristic", osdi)
 
     data = read_columns(folder / "admittance.txt", 1 + 34)
     frequency = data[:, 0]
@@ -302,7 +340,12 @@ def measure(netlist, point, itune, iref, folder, osdi=()):
     sweep2, current2 = characteristic(folder / "characteristic2.txt", levels["vo1"])
     centred(sweep, "node 2")
     centred(sweep2, "node 1")
-    return Ports(itune, levels, frequency, admittance, sweep, current, steered - levels["vo2"], bypass, sweep2, current2)
+    contrast = None
+    if other is not None:
+        # DC slopes of the two copies, read at the lowest frequency
+        contrast = float(bypass[0].real / admittance[0, 0, 1].real)
+    return Ports(itune, levels, frequency, admittance, sweep, current, steered - levels["vo2"], bypass, sweep2, current2,
+                 contrast)
 
 
 # model of nodes 1 and 2
@@ -325,25 +368,39 @@ class Model:
     frequency: float = 0.0
 
     def polynomial(self, scale=1.0):
-        """Characteristic polynomial in s, highest power first, with gm1 scaled."""
+        """Characteristic polynomial in s, highest power first, with gm1 scaled.
+
+        A lag is a pole on its transconductor, and a lead (negative tau) a zero.
+        """
         g1 = float(scale * self.alpha1 * self.gm1)
         g2 = float(self.beta1 * self.gm2)
-        pole1 = [self.tau1, 1.0]
-        pole2 = [self.tau2, 1.0]
-        node1 = np.polysub(np.polymul([self.c1 + self.c12, 1.0 / self.r1], pole1), [g1])
-        forward1 = np.polysub([g1], np.polymul([self.c12, 0.0], pole1))
+        pole1, zero1 = lag_terms(self.tau1)
+        pole2, zero2 = lag_terms(self.tau2)
+        node1 = np.polysub(np.polymul([self.c1 + self.c12, 1.0 / self.r1], pole1), np.polymul([g1], zero1))
+        forward1 = np.polysub(np.polymul([g1], zero1), np.polymul([self.c12, 0.0], pole1))
         node2 = [self.c2, 1.0 / self.r_vx]
-        return np.polysub(np.polymul(np.polymul(node1, node2), pole2), np.polymul(forward1, [-g2]))
+        return np.polysub(np.polymul(np.polymul(node1, node2), pole2), np.polymul(forward1, np.polymul([-g2], zero2)))
 
     def admittance(self, s, scale=1.0):
-        g1 = scale * self.alpha1 * self.gm1 / (1 + s * self.tau1)
-        g2 = self.beta1 * self.gm2 / (1 + s * self.tau2)
+        g1 = scale * self.alpha1 * self.gm1 * lag(s, self.tau1)
+        g2 = self.beta1 * self.gm2 * lag(s, self.tau2)
         return np.array(
             [
                 [1 / self.r1 + s * (self.c1 + self.c12) - g1, g1 - s * self.c12],
                 [-g2, 1 / self.r_vx + s * self.c2],
             ]
         )
+
+
+def lag_terms(tau):
+    """Denominator and numerator of a transconductor's lag: 1 / (1 + s tau), or 1 - s tau for a lead."""
+    if tau >= 0:
+        return [tau, 1.0], [1.0]
+    return [1.0], [-tau, 1.0]
+
+
+def lag(s, tau):
+    return 1 / (1 + s * tau) if tau >= 0 else 1 - s * tau
 
 
 def dominant(roots):
@@ -396,9 +453,14 @@ def local(ports, frequency):
     gm2 = ports.slope2()
     if gm1 <= 0 or gm2 <= 0:
         raise PredictError(f"transconductances of the wrong sign (gm1 {gm1:.3g} S, gm2 {gm2:.3g} S)")
-    left = ports.slope(ports.steer) / gm1
-    if abs(left) > STEERED_SLOPE:
-        raise PredictError(f"gm1 keeps {100 * left:.0f} % of its slope with node 2 {ports.steer:.2f} V off its level")
+    if ports.contrast is None:
+        left = ports.slope(ports.steer) / gm1
+        if abs(left) > STEERED_SLOPE:
+            raise PredictError(f"gm1 keeps {100 * left:.0f} % of its slope with node 2 {ports.steer:.2f} V off its level")
+    else:
+        left = ports.contrast
+        if abs(1 - left) < CONTRAST:
+            raise PredictError(f"gm1 at the other end of the loop's range is {left:.2f} of its value here")
 
     node1 = y[0, 0] + y[0, 1]
     node2 = y[1, 1]
@@ -446,17 +508,40 @@ def ideal_frequency(ports):
 
 
 def converge(ports, solve, frequency, tolerance=1e-7, limit=60):
-    """Repeat solve(model) -> (root, extra) with the model taken at the root's frequency."""
-    for _ in range(limit):
+    """Repeat solve(model) -> (root, extra) with the model taken at the root's frequency.
+
+    Where the ports change fast with frequency the plain repetition can swap between two
+    frequencies, so a bracket of the fixed point is then solved by bisection instead.
+    """
+    def step(frequency):
         model = local(ports, frequency)
         root, extra = solve(model)
         following = root.imag / (2 * math.pi)
         if following <= 0:
             raise PredictError("no oscillatory root")
+        return model, root, extra, following
+
+    below, above = None, None
+    for _ in range(limit):
+        model, root, extra, following = step(frequency)
         if abs(following - frequency) <= tolerance * frequency:
             return local(ports, following), root, extra
+        if following > frequency:
+            below = frequency if below is None else max(below, frequency)
+        else:
+            above = frequency if above is None else min(above, frequency)
+        if below is not None and above is not None and below < above:
+            break
         frequency = following
-    raise PredictError(f"the root's frequency does not settle in {limit} steps")
+    else:
+        raise PredictError(f"the root's frequency does not settle in {limit} steps")
+
+    # fixed point inside [below, above]
+    frequency = optimize.brentq(lambda value: math.log(step(math.exp(value))[3]) - value,
+                                math.log(below), math.log(above), xtol=tolerance / 2)
+    frequency = math.exp(frequency)
+    model, root, extra, following = step(frequency)
+    return local(ports, following), root, extra
 
 
 # describing function of gm1
@@ -500,6 +585,222 @@ def settled_amplitude(sweep, current, target):
     )
 
 
+# amplitude loop
+
+def has_loop(netlist):
+    """True when the cell holds the loop's control net."""
+    text = Path(netlist).read_text().lower()
+    body = re.search(r"^\.subckt\s+vdta_osc\b.*?^\.ends", text, re.M | re.S)
+    return body is not None and re.search(rf"\s{CONTROL}(\s|$)", body.group(0)) is not None
+
+
+def detector_deck(point, netlist, itune, iref, levels, control, frequency):
+    """One copy for each node 2 amplitude, every other node held, the control held too."""
+    lines = ["* vdta_osc amplitude detector for predict", header(point, netlist).rstrip()]
+    lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}"]
+    saved = []
+    for copy, amplitude in enumerate(DETECTOR_AMPLITUDES, 1):
+        sine = f"dc {levels['vo2']:.9g} sin({levels['vo2']:.9g} {amplitude:g} {frequency:.9g})"
+        lines += held_copy(copy, itune, iref, levels, control=control, source=sine)
+        saved += [f"i(vc{copy})"] + [f"v(x{copy}.{node})" for node in DETECTOR_NODES]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 1n {DETECTOR_TIME:g}",
+        "wrdata detector.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def family_deck(point, netlist, itune, iref, levels, sweep, controls):
+    """gm1 against node 2 at several control voltages, one copy each, node 2 shared."""
+    low, high = sweep
+    lines = ["* vdta_osc gm1 against its control for predict", header(point, netlist).rstrip()]
+    lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}", f"Vsweep vo2_all 0 dc {levels['vo2']:.9g}"]
+    for copy, control in enumerate(controls, 1):
+        lines += held_copy(copy, itune, iref, levels, control=control, source="-> vo2_all")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"dc Vsweep {low:.6g} {high:.6g} {SWEEP_STEP:g}",
+        "wrdata family.txt " + " ".join(f"i(vh{copy}vo1)" for copy in range(1, len(controls) + 1)),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Loop:
+    control: float  # settled control voltage
+    amplitude: float  # node 2 peak that the detector holds
+    detector: dict  # settled level of each detector net, empty when the loop rests at its floor
+    levels: dict  # DC level of each output in oscillation
+    current: float  # error amplifier current per volt of node 2 amplitude at the target
+    floor: bool = False  # the loop rests at the bottom of its range
+
+
+def detector(netlist, point, itune, iref, levels, control, frequency, folder, osdi=()):
+    """Node 2 amplitude at which the error amplifier's current into the held control is zero."""
+    kit.run(detector_deck(point, netlist, itune, iref, levels, control, frequency), folder, "detector", osdi)
+    data = read_columns(Path(folder) / "detector.txt", 1 + (1 + len(DETECTOR_NODES)) * len(DETECTOR_AMPLITUDES))
+    return target(data, frequency)
+
+
+def target(data, frequency, amplitudes=DETECTOR_AMPLITUDES, nodes=DETECTOR_NODES):
+    """Amplitude, detector levels and error-current slope where the mean error current of the copies falls
+    through zero.
+
+    data holds time and, for each copy, the control holder's current and then each detector net.
+    """
+    count = len(amplitudes)
+    width = 1 + len(nodes)
+    if data.shape[1] != 1 + width * count:
+        raise PredictError(f"detector data has {data.shape[1]} columns, expected {1 + width * count}")
+    time = data[:, 0]
+    cycles = math.floor(DETECTOR_WINDOW * frequency)
+    if cycles < 1:
+        raise PredictError(f"{frequency:.4g} Hz leaves no whole cycle in the detector window")
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise PredictError("the detector run is shorter than its window")
+    grid = np.linspace(start, time[-1], 64 * cycles, endpoint=False)
+    currents, levels = [], []
+    for copy in range(count):
+        columns = data[:, 1 + width * copy: 1 + width * (copy + 1)]
+        means = [float(np.mean(np.interp(grid, time, column))) for column in columns.T]
+        currents.append(means[0])
+        levels.append(means[1:])
+    currents = np.array(currents)
+    falling = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
+    if len(falling) == 0:
+        raise PredictError(
+            f"the detector's target lies outside {amplitudes[0]:g} to {amplitudes[-1]:g} V "
+            f"(error currents {', '.join(f'{1e9 * value:.3g}' for value in currents)} nA)")
+    index = falling[0]
+    amplitudes = np.array(amplitudes)
+    weight = currents[index] / (currents[index] - currents[index + 1])
+    amplitude = amplitudes[index] + weight * (amplitudes[index + 1] - amplitudes[index])
+    detector = {node: low + weight * (high - low) for node, low, high in zip(nodes, levels[index], levels[index + 1])}
+    slope = (currents[index + 1] - currents[index]) / (amplitudes[index + 1] - amplitudes[index])
+    return float(amplitude), detector, float(slope)
+
+
+def family(netlist, point, itune, iref, levels, folder, osdi=()):
+    """Control voltages and the gm1 characteristic (offsets, currents) at each."""
+    controls = np.linspace(*CONTROL_RANGE, CONTROL_POINTS)
+    low = max(RAIL_MARGIN, levels["vo2"] - SWEEP_SPAN)
+    high = min(point.vdd - RAIL_MARGIN, levels["vo2"] + SWEEP_SPAN)
+    kit.run(family_deck(point, netlist, itune, iref, levels, (low, high), controls), folder, "family", osdi)
+    data = read_columns(Path(folder) / "family.txt", 1 + CONTROL_POINTS)
+    offsets = data[:, 0] - levels["vo2"]
+    centred(offsets, "node 2")
+    curves = []
+    for copy in range(CONTROL_POINTS):
+        current = -data[:, 1 + copy]
+        curves.append(current - np.interp(0.0, offsets, current))
+    return controls, offsets, curves
+
+
+def control_for(controls, offsets, curves, amplitude, needed):
+    """Control voltage at which the describing-function gm1 at amplitude equals needed.
+
+    Below the range the loop rests at its floor, where gm1 limits at a larger amplitude, and
+    the floor is returned. Above it the oscillation cannot reach the target, which is an error.
+    """
+    gains = np.array([describing(offsets, curve, amplitude)[0] for curve in curves])
+    rising = np.nonzero(np.diff(gains) > 0)[0]
+    if len(rising) == 0:
+        raise PredictError("gm1 does not rise with the loop's control")
+    # the first points may sit on the floor current, where gm1 stays flat
+    first = rising[0]
+    controls, gains = controls[first:], gains[first:]
+    if np.any(np.diff(gains) <= 0):
+        raise PredictError("gm1 does not rise with the loop's control")
+    if needed > gains[-1]:
+        raise PredictError(
+            f"the loop's range gives gm1 up to {1e6 * gains[-1]:.3g} uS at {amplitude:.3g} V, "
+            f"{1e6 * needed:.3g} uS is needed")
+    if needed < gains[0]:
+        return float(controls[0]), True
+    return float(np.interp(needed, gains, controls)), False
+
+
+class Unbounded(PredictError):
+    """The dominant root grows for every gm1, so the coupling around gm1 alone sustains the oscillation."""
+
+
+def settle_or_unbounded(ports):
+    try:
+        return converge(ports, settle_at, ideal_frequency(ports))
+    except PredictError as error:
+        if "does not cross" in str(error):
+            raise Unbounded(str(error)) from None
+        raise
+
+
+def unbounded_loop(netlist, point, itune, iref, folder, osdi=()):
+    """State of a loop that rests at its floor while the coupling around gm1 keeps the oscillation growing.
+
+    f0 is the dominant root's at the floor's gm1. No model here limits the amplitude, so the detector's
+    target stands in for it, and the run limits above it.
+    """
+    control = CONTROL_RANGE[0]
+    ports = measure(netlist, point, itune, iref, folder / "floor", osdi, control)
+    model, root, _ = converge(ports, lambda model: (growth(model), 1.0), ideal_frequency(ports))
+    frequency = root.imag / (2 * math.pi)
+    # the error amplifier's output must sit inside its range while its current is read
+    amplitude, _, slope = detector(netlist, point, itune, iref, ports.levels, CONTROL_GUESS, frequency, folder, osdi)
+    return ports, model, root, 1.0, Loop(control, amplitude, {}, dict(ports.levels), slope, True)
+
+
+def settle_loop(netlist, point, itune, iref, folder, osdi=()):
+    """Ports at the settled control, the settled model and the loop's state."""
+    folder = Path(folder)
+    control = CONTROL_GUESS
+    ports = measure(netlist, point, itune, iref, folder / "control_0", osdi, control)
+    try:
+        model, settled, scale = settle_or_unbounded(ports)
+    except Unbounded:
+        return unbounded_loop(netlist, point, itune, iref, folder, osdi)
+    frequency = settled.imag / (2 * math.pi)
+    amplitude, levels_of_detector, slope = detector(netlist, point, itune, iref, ports.levels, control, frequency, folder, osdi)
+    controls, offsets, curves = family(netlist, point, itune, iref, ports.levels, folder, osdi)
+    # secant on the gm1 surplus, after a first step that takes the needed gm1 as fixed
+    history = []
+    for step in range(1, CONTROL_STEPS + 1):
+        following, floor = control_for(controls, offsets, curves, amplitude, scale * model.gm1)
+        history.append((control, following - control))
+        if len(history) > 1:
+            (v0, h0), (v1, h1) = history[-2:]
+            if h1 != h0:
+                following = v1 - h1 * (v1 - v0) / (h1 - h0)
+        following = min(max(following, CONTROL_RANGE[0]), CONTROL_RANGE[1])
+        if abs(following - control) <= CONTROL_TOLERANCE:
+            break
+        control = following
+        ports = measure(netlist, point, itune, iref, folder / f"control_{step}", osdi, control)
+        try:
+            model, settled, scale = settle_or_unbounded(ports)
+        except Unbounded:
+            return unbounded_loop(netlist, point, itune, iref, folder, osdi)
+    else:
+        raise PredictError(f"the loop's control does not settle in {CONTROL_STEPS} steps")
+    if floor:
+        # loop at its floor: gm1 limits the amplitude above the detector's target
+        amplitude = settled_amplitude(ports.sweep, ports.current, scale * model.gm1)
+        if not math.isfinite(amplitude):
+            raise PredictError("gm1 at the loop's floor does not limit the amplitude")
+        levels_of_detector = {}
+    shift = describing(ports.sweep, ports.current, amplitude)[1]
+    levels = dict(ports.levels, vo2=ports.levels["vo2"] + shift)
+    return ports, model, settled, scale, Loop(control, amplitude, levels_of_detector, levels, slope, floor)
+
+
 # one row
 
 @dataclass
@@ -513,6 +814,7 @@ class Row:
     amplitude: float
     phases: tuple = field(default=())
     peaks: tuple = field(default=())
+    loop: Loop | None = None
 
 
 def wrap(degrees):
@@ -542,13 +844,17 @@ def settle_at(model):
 
 
 def row(netlist, point, itune, iref, folder, osdi=()):
-    ports = measure(netlist, point, itune, iref, folder, osdi)
-    guess = ideal_frequency(ports)
-    enable, start, _ = converge(ports, lambda model: (growth(model), None), guess)
-    model, settled, scale = converge(ports, settle_at, guess)
-    amplitude = settled_amplitude(ports.sweep, ports.current, scale * model.gm1)
+    if has_loop(netlist):
+        ports, model, settled, scale, loop = settle_loop(netlist, point, itune, iref, folder, osdi)
+        amplitude = loop.amplitude
+    else:
+        ports = measure(netlist, point, itune, iref, folder, osdi)
+        model, settled, scale = converge(ports, settle_at, ideal_frequency(ports))
+        amplitude = settled_amplitude(ports.sweep, ports.current, scale * model.gm1)
+        loop = None
+    enable, start, _ = converge(ports, lambda model: (growth(model), None), ideal_frequency(ports))
     angles, peaks = phases(ports, model, scale, settled.imag)
-    return Row(itune, model, enable, start, scale, settled.imag / (2 * math.pi), amplitude, angles, peaks)
+    return Row(itune, model, enable, start, scale, settled.imag / (2 * math.pi), amplitude, angles, peaks, loop)
 
 
 COLUMNS = (
@@ -556,6 +862,7 @@ COLUMNS = (
     "c12_ff", "r_vx_mohm", "alpha1", "beta1", "tau1_ps", "tau2_ps", "gm1_us", "gm2_us",
     "r1_kohm", "c1_pf", "c2_ff", "eq5_condition", "phase_vo1_deg", "phase_vo2_deg",
     "phase_vo3_deg", "phase_vo4_deg", "vo1_peak_mv", "vo3_peak_mv", "vo4_peak_mv",
+    "control_v", "peak_v", "vo1_dc_v", "vo2_dc_v", "vo3_dc_v", "vo4_dc_v",
 )
 
 
@@ -592,6 +899,18 @@ def values(result):
         "vo1_peak_mv": 1e3 * peak * result.peaks[0],
         "vo3_peak_mv": 1e3 * peak * result.peaks[2],
         "vo4_peak_mv": 1e3 * peak * result.peaks[3],
+        **loop_values(result.loop),
+    }
+
+
+def loop_values(loop):
+    """The loop's state, nan for a cell without a loop."""
+    if loop is None:
+        return dict.fromkeys(("control_v", "peak_v", "vo1_dc_v", "vo2_dc_v", "vo3_dc_v", "vo4_dc_v"), math.nan)
+    return {
+        "control_v": loop.control,
+        "peak_v": loop.detector.get("pk", math.nan),
+        **{f"{name}_dc_v": loop.levels[name] for name in ("vo1", "vo2", "vo3", "vo4")},
     }
 
 

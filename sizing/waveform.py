@@ -17,6 +17,8 @@ MAX_DRIFT = 0.02
 MIN_AMPLITUDE_FRACTION = 0.5
 # rms over half peak-to-peak: 0.707 for a sine, 0.75 for a sine clipped at 92 % of its peak, 1 for a square
 MAX_CREST_RATIO = 0.75
+SAMPLES_PER_CYCLE = 256
+WHOLE_CYCLE_TOLERANCE = 1e-3
 
 
 class WaveformError(ValueError):
@@ -117,3 +119,65 @@ def cycle_average(time, value, start, stop):
         raise ValueError("empty window")
     grid = np.linspace(start, stop, 4001)
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def fourier_terms(time, value, f0, start, stop, count=9):
+    """Complex peak amplitudes of harmonics 1..count over a whole-cycle window."""
+    if not (math.isfinite(f0) and f0 > 0):
+        raise WaveformError(f"fundamental frequency {f0!r} is not positive")
+    if not 1 <= count < SAMPLES_PER_CYCLE // 2:
+        raise ValueError(f"{count} harmonics, 1 to {SAMPLES_PER_CYCLE // 2 - 1} allowed")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:.6g} to {stop:.6g} s is empty or outside {time[0]:.6g} to {time[-1]:.6g} s")
+    cycles = (stop - start) * f0
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > WHOLE_CYCLE_TOLERANCE:
+        raise WaveformError(f"window of {cycles:.4f} periods is not a whole number of cycles")
+
+    points = SAMPLES_PER_CYCLE * whole
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+
+    # angle from the grid index, to keep the harmonics orthogonal in a window a little off whole cycles
+    angle = 2 * np.pi * whole * np.arange(points) / points
+    terms = np.array([2 * np.mean(samples * np.exp(-1j * harmonic * angle)) for harmonic in range(1, count + 1)])
+    if not abs(terms[0]) > 1e-9 * max(float(np.max(np.abs(samples))), 1e-300):
+        raise WaveformError("the fundamental is zero")
+    return terms
+
+
+def harmonics(time, value, f0, start, stop, count=9):
+    """Peak amplitudes of harmonics 1..count of value over [start, stop]."""
+    return np.abs(fourier_terms(time, value, f0, start, stop, count))
+
+
+def thd_pct(time, value, f0, start, stop, count=9):
+    """Total harmonic distortion in percent of the fundamental."""
+    amplitudes = harmonics(time, value, f0, start, stop, count)
+    return float(100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0])
+
+
+def phase_steps(time, vectors, f0, start, stop, order=("vo1", "vo2", "vo3", "vo4")):
+    """Adjacent lags in degrees, order[1] behind order[0] first and order[0] behind the last output at the end."""
+    phases = []
+    for name in order:
+        if name not in vectors:
+            raise WaveformError(f"no vector {name}")
+        phases.append(math.degrees(np.angle(fourier_terms(time, vectors[name], f0, start, stop, count=1)[0])))
+
+    steps = []
+    for index, phase in enumerate(phases):
+        step = (phase - phases[(index + 1) % len(phases)]) % 360.0
+        # a lag a rounding error below zero wraps to exactly 360.0
+        steps.append(0.0 if step == 360.0 else step)
+    return steps
+
+
+def phase_error_deg(steps):
+    """Largest departure of a phase step from 90 degrees."""
+    steps = [float(step) for step in steps]
+    if not steps:
+        raise ValueError("no phase steps")
+    if not all(math.isfinite(step) for step in steps):
+        raise ValueError(f"phase steps {steps} are not all finite")
+    return max(abs(step - 90.0) for step in steps)

@@ -1,0 +1,85 @@
+"""Corner table of doc/amplitude-loop.md: the loop's settled state at 4 MHz, a transient from it, and the
+range of gm1 R1 that the loop can set.
+
+    build/venv/bin/python doc/loop_corners.py [NETLIST, design/vdta_osc_loop.spice by default]
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sizing import bench, operating, predict, waveform  # noqa: E402
+
+FOLDER = Path("build/predict/loop")
+BRACKETS = {"tt": (2.2e-6, 3.0e-6), "slow": (6e-6, 10e-6), "fast": (1.4e-6, 1.9e-6)}
+TARGET = 4e6
+NAMES = ["vo1", "vo2", "vo3", "vo4", "vctl"]
+
+
+def header(point, folder):
+    path = folder / "header.sp"
+    path.write_text(predict.kit.header(point.process, point.temp, point.res, point.cap) + f".param vdd={point.vdd:g}\n")
+    return path.resolve()
+
+
+def predicted_steps(rows, itune):
+    """Adjacent steps of predict's output phases, interpolated in log itune."""
+    weight = math.log(itune / rows[0].itune) / math.log(rows[1].itune / rows[0].itune)
+    phases = [low + weight * (high - low) for low, high in zip(rows[0].phases, rows[1].phases)]
+    order = phases + phases[:1]
+    return [(order[index] - order[index + 1]) % 360 for index in range(4)]
+
+
+def gain_range(netlist, point, itune, iref, folder):
+    """gm1 R1 of the small signal at the floor (control 0) and at the ceiling (control at vdd)."""
+    ends = []
+    for name, control in (("floor", 0.0), ("ceiling", point.vdd)):
+        ports = predict.measure(netlist, point, itune, iref, folder / name, (), control)
+        model = predict.local(ports, TARGET)
+        ends.append(model.gm1 * model.r1)
+    return ends
+
+
+def main(netlist):
+    netlist = predict.check_netlist(netlist)
+    iref = operating.read()["iref_nom"]
+    template = (Path(__file__).resolve().parents[1] / "benches" / "steady.sp").read_text()
+    print("| Corner | itune (uA) | f0 predicted (MHz) | f0 run (MHz) | control predicted / run (V) | Vo2 predicted / run (V) "
+          "| gm1 R1 settled | floor | ceiling | THD Vo1 (%) | phase error predicted / run (deg) | steps run (deg) | drift (%) |")
+    for name, itunes in BRACKETS.items():
+        point = predict.corner(name)
+        folder = FOLDER / name
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = predict.predict(netlist, point, list(itunes), folder / "predict", jobs=2)
+        low, high = (bench.state(row) for row in rows)
+        slope = math.log(high.f0 / low.f0) / math.log(high.itune / low.itune)
+        itune = low.itune * (TARGET / low.f0) ** (1 / slope)
+        start = bench.between(low, high, itune)
+        settled = rows[0].scale * rows[0].model.gm1 * rows[0].model.r1
+        settled += (rows[1].scale * rows[1].model.gm1 * rows[1].model.r1 - settled) * math.log(itune / low.itune) / math.log(high.itune / low.itune)
+        floor, ceiling = gain_range(netlist, point, itune, iref, folder)
+
+        text = bench.deck(template, header(point, folder), netlist.resolve(), start)
+        (folder / "run").mkdir(exist_ok=True)
+        predict.kit.spiceinit(folder / "run")
+        path = bench.simulate(text, folder / "run", "steady.sp", "steady.txt")
+        time, vectors = waveform.read_wrdata(path, NAMES)
+        found = waveform.settle(time, vectors["vo2"], start.amplitude)
+        window = (found.f0, found.start, found.stop)
+        thd = waveform.thd_pct(time, vectors["vo1"], *window)
+        steps = waveform.phase_steps(time, vectors, *window)
+        phase = waveform.phase_error_deg(steps)
+        predicted = waveform.phase_error_deg(predicted_steps(rows, itune))
+        control = float(np.mean(vectors["vctl"][time >= found.start]))
+        print(f"| {name} | {1e6 * itune:.3g} | {start.f0 / 1e6:.3f} | {found.f0 / 1e6:.3f} | {start.control:.3f} / {control:.3f} "
+              f"| {start.amplitude:.3f} / {found.amplitude:.3f} | {settled:.2f} | {floor:.2f} | {ceiling:.2f} "
+              f"| {thd:.2f} | {predicted:.2f} / {phase:.2f} | {', '.join(f'{step:.2f}' for step in steps)} "
+              f"| {100 * found.drift:.2f} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "design/vdta_osc_loop.spice")

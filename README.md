@@ -15,7 +15,7 @@ We keep the paper's topology and its characteristic equation (2), but the z copy
 | vo3 | 4 (x-) | -180 |
 | vo4 | 3 (zc) | -270 |
 
-The first cut is described in doc/first-cut.md, with its hand calculation and its operating points.
+The first cut is described in doc/first-cut.md, with its hand calculation and its operating points. It is still the signed-off cell. Its successor, with gm1 as a linear pair under an on-chip amplitude loop, is the hand-written candidate design/vdta_osc_loop.spice, described in doc/amplitude-loop.md with the reasons why it is not signed off yet.
 
 ## Pins
 
@@ -34,7 +34,7 @@ The first cut is described in doc/first-cut.md, with its hand calculation and it
 
 The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make` installs the pinned packages of requirements.txt into build/venv, which the tune bench's post script and the tool use, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
 
-While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor.
+While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor. The bench steady measures the block at 4 MHz (phase steps, THD at Vo1, the Vo1 amplitude) at each corner and in the 30 mismatch samples at tt. It runs predict on its own netlist, finds itune for 4 MHz, and starts the transient from the amplitude loop's predicted state with .ic and without uic, with at most one correction probe, and the samples reuse the typical prediction, which build/steady caches. The first cut has no loop, so on it the bench prints nan.
 
 ## Sizing tool
 

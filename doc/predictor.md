@@ -51,6 +51,10 @@ The amplitude comes from the describing function of gm1's characteristic F. For 
 
 The growth rate sigma and the damping are those of the dominant root at m = 1, the gm1 of enable. The settled state (m, A, f0) is kept together in one record (`Row`), which the amplitude loop of the next step joins as a further state.
 
+## Cells with an amplitude loop
+
+A cell whose vdta_osc holds the net vctl has the loop of step 4, and predict then holds vctl with a source in every deck and finds the loop's settled state (doc/amplitude-loop.md, predictor). The amplitude is the one that the detector holds, taken from held copies with sines on node 2, and the control is where the describing-function gm1 at that amplitude equals m gm1. Its gm1 sees node 2 through a divider of one third, so node 2 0.6 V off no longer steers the pair. The fifth copy of the admittance deck therefore holds the control at the other end of its range instead, and C12 is what is left of Y12 after the part that scales with gm1's DC slope between the two copies. A lead of gm1, which the compensated divider gives, is modelled as a zero, 1 - s tau1 with tau1 negative. Where the model's parameters change so fast with frequency that the root's frequency swaps between two values, the fixed point is bracketed and solved by bisection.
+
 ## Oscillation condition
 
 `oscillation_condition` is the check in the form of equation (5): the loop grows when its s term is negative, that is when alpha1 gm1 R1' > 1 + C1' R1' / (C2' R_vx). With R_vx open this is gm1 R1' > 1. The CSV prints it at enable as eq5_condition. It is the paper's condition and ignores the delays, so it can disagree with the roots. At slow, 85 C and 3 or 12 uA it reads 0 for the extracted first cut, because R_vx of 8.0 and 2.6 MOhm asks for alpha1 gm1 R1' above about 1.9 and 3.8 against 1.6 at enable (the four-itune run of the run-time section below), yet the cell oscillates, since the loop delay lowers the gain it needs more than the node 2 loss raises it. tests/test_condition.py checks it at gm1 R1' of 1.01 and 0.99 with and without node 2 loss, and the fault flip_oscillation_condition of signoff/vdta_osc.toml plants tests/faults/flip_oscillation_condition.patch, which flips its sense, in a copy. With the patch six of those tests fail, and signoff's faults check reports the fault caught.

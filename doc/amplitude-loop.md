@@ -1,0 +1,92 @@
+# Linear gm1 and the amplitude loop
+
+gm1 is now a PMOS pair whose tail current an amplitude loop sets. The pair sees a third of each input through resistive dividers, so it stays linear over the Vo2 amplitude that the loop holds, and every current that reaches the z node is a ratio of the loop's control current or a fixed current sunk through a replica of its load. The loop senses the peak of node 2 with a DC-coupled follower, compares it with a follower of vcm1 plus the target, and drives the control through a proportional and integral network. The netlist, design/vdta_osc_loop.spice, is hand-written. It is the candidate for the cell and not yet the signed-off vdta_osc, for the reasons under status at the end.
+
+## gm1
+
+| Part | Devices | Value |
+|---|---|---|
+| input followers | XMFP (vo1 to bp), XMFM (vo2 to bm), XMFR (vcm1 to vr) | 12 uA each |
+| dividers | XRPT, XRPB and XRMT, XRMB, rppd | 20 kOhm over 10 kOhm, a = 1/3 |
+| lead capacitors | XCPT (bp to bpd), XCMT (bm to bmd), cmim | 40 fF |
+| pair and copy pair | XMQ1A1 to XMQ2B2, 4 um / 0.5 um, bulk on the tail | tail 2 Ic each |
+| fold sinks | XMNSA, XMNSB from nc; XMNFA, XMNFB from nf | 3 Ic + 2 uA |
+| fold loads | XMPLA, XMPLB from pc; XMPLFA, XMPLFB from pb | 2 Ic + 2 uA |
+| control | XMNC with XRC (150 kOhm) from vctl, XMNFL floor | Ic = 0.25 uA + (vctl - VGS) / 150 kOhm |
+
+The pair's z side carries Ic at balance, so the fold sink of 3 Ic less Ic leaves 2 Ic for the cascode, which the load of 2 Ic returns. The control current goes through the diode pc, whose copies set the tails and loads, and through a second diode nc for the sinks, so that the z node stays balanced while the loop moves Ic from 0.25 uA to about 10 uA (architecture, amplitude control and enable). With nodes 1 and 2 held at vcm1 and the control held (DC runs at tt of this step), the net current into node 1 is -24 nA at the floor, -54 nA at a control of 1 V and -0.25 uA at 2 V. A fixed 2 uA runs through each cascode as well, so that the fold stays fast when the loop sits at its floor. Its sink is a mirror of nf, a diode fed by a copy of the load with the same cascode (XMPFR, XMPFC), because sink and load drawn from nb and pb separately were 0.4 uA apart, which put node 2 about 80 mV off at the settled gm1.
+
+With a third of the input, the pair sees about 90 mV of the 0.27 V on Vo2. It runs in moderate inversion, where the linear range of a pair is about 2 / (gm/ID), and the THD at Vo1 stays near 1 % (table below). Toward weak inversion the range does not shrink with the tail, so the loop moves the small-signal gm1 and not only a clipping level.
+
+The dividers add a lag of about 0.26 ns at 4 MHz into the pair's gates (about 38 fF at 6.7 kOhm), and the 40 fF across each upper resistor cancels it. pc, nc and pb each have 1 pF of decoupling, because the tails' drains follow the pair's common mode and pb picked up node 2 through the error amplifier's tail, and the loads on these nets then carried node 2 into node 1 (AC runs at 12 uA with node 1 held, in which each current into node 1 was taken apart). For the same reason the cascode taps vbn and vbp now have 4 pF each. vbn moved by 14 mV per volt of Vo2 through the x+ cascode, and the gm2 tail then coupled node 2 into the gm2 gates on node 1 (0.40 fF equivalent, 0.12 fF with the larger capacitor).
+
+Two forms were tried first and dropped. A long pair in strong inversion (2 x 1 um / 5 um) has a gate charge that couples node 2 into z whatever its current. Its 3.7 to 5.9 fF of equivalent C12 made the block oscillate at 2 MHz with gm1 at its floor, because C12 gm2 / C2 alone exceeded 1 / R1. A fold that carried only ratios of Ic was slow at the floor, and its lag added another 0.7 fF.
+
+## Amplitude loop
+
+| Part | Devices | Value |
+|---|---|---|
+| peak detector | XMPK follower on vo2, XCPK, XMNPK | 2 pF, 0.25 uA |
+| target | XMPTG into XRT from vcm1, follower XMPR | 1 uA x 200 kOhm, pr at vcm1 + 0.2 V - VGS |
+| ripple filter | XRF, XCF, then XCP on vctl | 500 kOhm and 1 pF, 0.25 pF |
+| error amplifier | XMPEA, XMPEB with XRDA, XRDB, tail XMPOT | 2 uA tail, 500 kOhm each side, about 2 uS |
+| PI network | XRZ in series with XCI | 1.2 MOhm, 8.3 pF |
+| power-down | XMPDC pulls vctl to vss, XMPUC pulls pc to vdd, XMPDN pulls nc to vss | |
+
+The detector reads pk = peak of Vo2 - VGS, and the loop settles where the filtered pk equals pr. The loss of the follower, which conducts only near the peak, adds about 0.07 V to the 0.2 V target, so Vo2 settles near 0.27 V. The ripple filter has three poles (the detector's hold capacitor, XRF with XCF, and XCP against XRZ), all near 2 to 3.6 Mrad/s, and the integral zero sits at 0.1 Mrad/s. An earlier loop with an error amplifier of about 5 uS and a 0.5 pF filter squegged at the low end of the range, where the ripple at 0.7 to 1.7 MHz came through, and one of 3.7 uS rang with a period of about 20 cycles at 4 MHz.
+
+## Settled state at 4 MHz
+
+`build/venv/bin/python doc/loop_corners.py` predicts the loop's state at two itune values around 4 MHz, starts a schematic transient of 12 us from the state interpolated to 4 MHz, and measures its last ten cycles. It also gives gm1 R1 of the small signal with the control held at 0 V (the floor) and at vdd (the ceiling). The table is its output for the netlist of this step.
+
+| Corner | itune (uA) | f0 predicted / run (MHz) | control predicted / run (V) | Vo2 predicted / run (V) | gm1 R1 settled | floor | ceiling | THD Vo1 (%) | phase error predicted / run (deg) | steps of the run (deg) | drift (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.17 | 4.000 / 4.179 | 0.720 / 0.757 | 0.271 / 0.272 | 0.39 | 0.20 | 2.32 | 0.98 | 1.28 / 1.48 | 90.93, 91.45, 88.52, 89.10 | 0.50 |
+| slow | 7.36 | 4.000 / 4.090 | 0.688 / 0.705 | 0.269 / 0.264 | 0.31 | 0.16 | 1.87 | 1.29 | 2.31 / 2.48 | 90.81, 91.83, 87.52, 89.83 | -0.11 |
+| fast | 1.55 | 4.000 / 4.301 | 0.740 / 0.797 | 0.255 / 0.262 | 0.49 | 0.22 | 2.80 | 1.34 | 1.54 / 1.59 | 90.88, 91.05, 89.66, 88.41 | 0.80 |
+
+The predicted phase error comes from predict's output phases at the settled root (equation (5) with the measured ports), and the run's from the steady bench's measurement (sizing/waveform.py) on the transient. The two agree within 0.2 degrees at every corner, which is the second calculation for phase_error_deg. The worst step is the Vo3 to Vo4 step at tt and slow and the Vo4 to Vo1 step at fast, the two steps that the k term and the node 3 pole move.
+
+The AGC target is the 0.27 V on Vo2 that the detector holds, and the excess gain at enable is the ceiling over the settled gm1 R1: 6.0 at tt, 6.0 at slow and 5.7 at fast. At these amplitudes the THD at Vo1 is 1 to 1.3 %, against the specification's 3 %. The ceiling stays below the 4.8 / R1 at which the copy with nine of ten R1 segments bypassed would oscillate at slow (architecture, amplitude control and enable), by a factor of 2.6 at slow. Against the same threshold the factor is 2.1 at tt and 1.7 at fast. The fault copy's own threshold at those corners was not computed.
+
+The settled gm1 R1 is well below one, 0.31 to 0.49, because the lag of gm2 and the coupling from node 2 into node 1 supply the rest at 4 MHz (settled gm1 R1 about 1 / (1 + k w tau)). The loop therefore works near the bottom of its range, and the first cut's spread (0.76 to 1.29) does not describe this block.
+
+## Range over itune
+
+predict on the candidate's schematic at both ends of the itune range from 0.15 to 12 uA (runs of this step):
+
+| Corner | itune (uA) | f0 (MHz) | Vo2 (V) | gm1 R1 settled | control (V) |
+|---|---|---|---|---|---|
+| tt | 0.15 / 12 | 1.404 / 4.425 | 0.290 / 0.296 | 0.75 / 0.17 | 1.06 / floor |
+| slow | 0.15 / 12 | 1.138 / 4.460 | 0.289 / 0.270 | 0.77 / 0.27 | 1.18 / 0.65 |
+| fast | 0.15 / 12 | 1.684 / 4.815 | 0.272 / 0.529 | 0.73 / 0.14 | 0.93 / floor |
+
+At the top of the range the loop reaches its floor at tt and fast. gm1 then limits the amplitude above the target, which is what the first cut did everywhere. The predicted f0 rises only from about 4 to 4.4 MHz between 3 and 12 uA, because gm1 settles ever lower as gm2 rises and f0 follows sqrt(gm1 gm2). The first cut reached 9 MHz at 12 uA on the schematic because its node 2 had a loss of about 2 MOhm at the top of the range, which raised the gm1 that the loop needed. The same loss cost 3.2 degrees of phase at 4 MHz in the first cut's budget, and this block's node 2 now sees 7 to 33 MOhm. So f0_high misses by more than before and stays listed, and step 6, the sizer, has to shorten the x+ lag (about 0.6 ns at 4 MHz) rather than add loss.
+
+## Settling and the start-up budget
+
+Started 5 % below its settled control, the loop settles in about 8 us at tt with less than 1 % overshoot (schematic runs of this step from a preset state). From enable with every node at rest, the nodes swing by a volt, the detector holds the excursion, and the loop needs 30 to 60 us, and at slow with 0.2 uA it kept squegging for 60 us. So the steady bench starts from the predicted state (architecture, benches), and on the candidate the tune bench has to as well (a tune bench that does is part of the unmerged work of the status section), and the start-up bench of step 5 must release from a preset that lands within a few percent of the settled control, because the loop alone cannot meet 5 us. predict gives the settled control and amplitude, and does not yet give t90 (startup_prediction stays listed).
+
+## Mismatch
+
+The z node balance rests on mirrors of a few microamps, and under mismatch it moves by 0.1 to 0.3 uA. At the settled gm1 of about 2 uS that moves node 2 by up to 150 mV, which the detector, referred to vcm1, reads as amplitude. In the steady bench's 30 samples at tt, started from the typical state, 10 settled within the run and gave phase errors of 1.1 to 1.7 degrees (THD at Vo1 up to 4.4 %), and the other 20 did not settle (`signoff sim signoff/vdta_osc.toml steady --schematic --corner tt` of this step). A detector of peak to valley, with a PMOS valley follower, was drawn and run. It removes the DC level from the reading, but its twice larger gain made the loop ring, and with the gain halved the samples still did not settle within 12 us and reached 4.5 degrees, so it was taken out again. The next step's servo of node 2's DC level (review finding R20) and larger fold mirrors are the way to close the phase row under mismatch.
+
+## Predictor
+
+predict finds the loop's state for each itune. It holds the control net vctl with a source in every deck, measures the ports at a first control of 1 V, runs the detector with node 2 driven by sines of 0.15 to 0.45 V at the predicted f0 and every other node held, and takes the amplitude at which the error amplifier's current into the held control is zero. A DC sweep of gm1 at nine controls gives the describing-function gm1 at that amplitude, and a secant on the control, with the ports measured again at each step, finds where it equals the gm1 that equation (5) needs. Below the range the loop rests at its floor and the amplitude is that at which the floor's gm1 limits. The coupling that bypasses gm1 is read from a copy held at the other end of the control range, in place of the copy with node 2 steered 0.6 V off, which this gm1 follows through its divider. A lead of gm1 (the compensated divider) is modelled as a zero.
+
+Against the schematic transients above, predict's f0 is 2 to 7 % low and its control 17 to 57 mV low, and its amplitude is within 3 %. One predict takes about 50 s per itune on the schematic.
+
+## Status
+
+The candidate is not the signed-off cell yet. Its layout, drawn by the generator with a floorplan for the new devices, passed drc, lvs and pex at 211 x 311 um (65,635 um2), but that floorplan is not merged, and three things stop the signoff run:
+
+| Item | Measured | Needed |
+|---|---|---|
+| predict on the extracted candidate | 7 min 55 s for one itune (tt, 0 C, 0.15 uA, one thread, an otherwise idle machine) | the tune bench needs two itune values in each of its twelve runs and the steady bench two or three at each corner, within the 60 minutes of CI |
+| predict's accuracy after extraction | 3.04 MHz and a control of 0.32 V at tt and 3.17 uA, against 3.35 MHz and 0.62 V in a transient of the extracted netlist started from that state | the project's tune_prediction row holds 10 % at both ends |
+| phase after extraction | worst step 86.60 degrees (3.4 from 90) in the same transient, f0 20 % below the schematic's | 3 degrees |
+
+The extracted coupling between node 2 and node 1 nets is 2.80 fF with bpd, bmd and pk counted (bpd-ta 0.92, bpd-tb 0.88, fa-ta 0.68 fF), most of it inside the gm1 pairs, and it makes predict's model oscillate for any gm1 at 12 uA. predict then takes f0 from the root at the loop's floor and the detector's target as the amplitude.
+
+The signed-off cell therefore stays the first cut, on which the steady bench runs but prints nan, because the first cut has no loop state to start from.
