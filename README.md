@@ -57,7 +57,7 @@ pygmid reads the tables and interpolates the capacitances and voltages. Currents
 
 | Folder | Holds |
 |---|---|
-| design/ | the hand-written schematic netlist vdta_osc.spice, which LVS compares |
+| design/ | the hand-written schematic netlist vdta_osc.spice, which LVS compares, and the hand-written candidate vdta_osc_loop.spice with the amplitude loop |
 | layout/ | the KLayout Python generator of the whole block |
 | benches/ | ngspice decks |
 | sizing/ | the Python package: the first-cut hand calculation, the gm/ID tables, the lookup command and the predictor |

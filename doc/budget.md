@@ -42,3 +42,9 @@ The tune bench's post runs predict at both ends of the itune range on the netlis
 | .ci/run on a clean clone at f76af68 held to 2 cores (`taskset -c 0,1`): tables 237 s, pytest 130 s, spec check 1407 s | 1 | 1812 s |
 
 On 2 cores CI now takes 30 of the 60 minutes. The twelve tune runs and their predict posts are the spec check's 1407 s, and DRC, which starts beside them, took 180 s instead of 9.
+
+## Steady bench
+
+The steady bench runs at each corner and in the 30 samples at tt, 33 runs in each signoff run. On the first cut each run finds no amplitude loop in its netlist and prints nan at once, so the bench adds about a second of work to the spec check. .ci/run on a clean clone at the commit that added it (8 cores, empty HOME) took 792 s, with the spec check at 552 s. It was not run on 2 cores in this step.
+
+On the loop candidate (doc/amplitude-loop.md) each run starts with predict, which takes about 50 s for one itune on the schematic and 7 min 55 s on the extracted netlist (tt, 0 C, 0.15 uA, one thread on an otherwise idle machine). The steady bench needs two or three itune values at each corner and the samples reuse the typical one, and the tune bench two in each of its twelve runs, so the candidate's signoff run would spend about 4 hours of one core in predict alone. predict's loop state has to become several times cheaper before the candidate can be the cell within the 60 minutes of CI.
