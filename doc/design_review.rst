@@ -248,3 +248,48 @@ These cases were found while the equation (5) predictor of step 3 was built and 
      - high
      - Fixed. Any error that is not finite makes the figure nan.
      - ``tests/test_tune_post.py::test_no_amplitude_at_either_end_gives_nan`` and ``test_unmeasured_end_gives_nan``, each with the nan at either end.
+
+Amplitude loop
+--------------
+
+These cases were found while the candidate with the linear gm1 and the amplitude loop (``design/vdta_osc_loop.spice``) was built and run on its schematic and its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - A long pair in strong inversion (2 x 1 um / 5 um) couples node 2 into z through its gate charge whatever its current, 3.7 to 5.9 fF of equivalent C12. With gm1 at its floor, C12 gm2 / C2 alone exceeded 1 / R1 and the block oscillated at about 2 MHz, with the loop unable to cut it.
+     - high
+     - Fixed in the candidate. The pair runs in moderate inversion at 4 um / 0.5 um and sees a third of each input through dividers.
+     - ``doc/amplitude-loop.md``, gm1. The equivalent C12 of the candidate is 0.45 to 0.66 fF in predict on the schematic.
+   * - L2
+     - A fold whose sink and load are drawn from nb and pb separately is 0.4 uA out of balance at z, which moves node 2 by about 80 mV at the settled gm1. A fold that carries only ratios of the control is slow at the floor and adds 0.7 fF of equivalent C12.
+     - medium
+     - Fixed in the candidate: ratios of the control plus a fixed 2 uA sunk through a replica of the load.
+     - ``doc/amplitude-loop.md``, gm1, with the DC runs of the current into node 1.
+   * - L3
+     - Bias nets shared with stages that see node 2 (pb through the error amplifier's tail, vbn and vbp through the x+ cascodes) carry node 2 into node 1 through the loads on them, 0.4 fF through the gm2 gates alone.
+     - medium
+     - Fixed in the candidate with 1 pF on pc, nc and pb and 4 pF on vbn and vbp.
+     - ``doc/amplitude-loop.md``, gm1.
+   * - L4
+     - Under mismatch the z imbalance moves node 2's DC level by up to 150 mV, which a detector referred to vcm1 reads as amplitude. 20 of 30 samples at tt did not settle from the typical state.
+     - high
+     - Not fixed. A peak-to-valley detector removed the DC level but doubled the loop's gain, and with the gain halved the samples still did not settle and reached 4.5 degrees. A servo of node 2's DC level (R20) and larger fold mirrors come with step 5.
+     - ``spec:phase`` in ``signoff/pending``, with the steady bench's samples.
+   * - L5
+     - From rest the loop needs 30 to 60 us, and at slow with 0.2 uA it kept squegging, so a tune bench that starts from enable prints nan and fails rows that the first cut meets.
+     - high
+     - The steady bench starts from the predicted state, and the tune bench has to as well once the candidate is the cell. The start-up from a preset comes with step 5.
+     - ``doc/amplitude-loop.md``, settling and the start-up budget.
+   * - L6
+     - predict on the extracted candidate takes 7 min 55 s per itune and was 9 % low in f0 at tt and 3.17 uA, with the control 0.3 V low. At 12 uA its model oscillates for any gm1, because the extracted coupling supplies the loss.
+     - high
+     - Not fixed. The candidate stays off the signoff run until predict's loop state is several times cheaper and holds the tune prediction row after extraction. Where the model oscillates for any gm1, predict now takes f0 from the root at the floor and the detector's target as the amplitude.
+     - ``doc/amplitude-loop.md``, status, and ``doc/budget.md``, steady bench.

@@ -537,10 +537,18 @@ def converge(ports, solve, frequency, tolerance=1e-7, limit=60):
         raise PredictError(f"the root's frequency does not settle in {limit} steps")
 
     # fixed point inside [below, above]
-    frequency = optimize.brentq(lambda value: math.log(step(math.exp(value))[3]) - value,
-                                math.log(below), math.log(above), xtol=tolerance / 2)
+    try:
+        frequency = optimize.brentq(lambda value: math.log(step(math.exp(value))[3]) - value,
+                                    math.log(below), math.log(above), xtol=tolerance / 2)
+    except ValueError as error:
+        if isinstance(error, PredictError):
+            raise
+        raise PredictError(f"the root's frequency has no fixed point between {below:.4g} and {above:.4g} Hz") from None
     frequency = math.exp(frequency)
     model, root, extra, following = step(frequency)
+    # a jump of the root's frequency across the bracket also changes sign, without a fixed point
+    if abs(following - frequency) > 1e3 * tolerance * frequency:
+        raise PredictError(f"the root's frequency has no fixed point between {below:.4g} and {above:.4g} Hz")
     return local(ports, following), root, extra
 
 

@@ -134,3 +134,17 @@ def test_has_loop(tmp_path):
     cell.write_text(".subckt vdta_osc vdd vss en iref itune vo1 vo2 vo3 vo4\nXMNC pc vctlx rc vss nmos\n.ends\n"
                     ".subckt other a vctl\n.ends\n")
     assert not predict.has_loop(cell)
+
+
+def test_converge_without_a_fixed_point_in_its_bracket(monkeypatch):
+    # the root's frequency jumps across the bracket without crossing the diagonal
+    def local(ports, frequency):
+        return frequency
+
+    def solve(frequency):
+        following = 6e6 if frequency < 4e6 else 2e6
+        return complex(0.0, 2 * math.pi * following), None
+
+    monkeypatch.setattr(predict, "local", local)
+    with pytest.raises(predict.PredictError, match="fixed point|does not settle"):
+        predict.converge(None, solve, 3e6)
