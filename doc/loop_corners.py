@@ -64,8 +64,6 @@ def main(netlist):
         floor, ceiling = gain_range(netlist, point, itune, iref, folder)
 
         text = bench.deck(template, header(point, folder), netlist.resolve(), start)
-        (folder / "run").mkdir(exist_ok=True)
-        predict.kit.spiceinit(folder / "run")
         path = bench.simulate(text, folder / "run", "steady.sp", "steady.txt")
         time, vectors = waveform.read_wrdata(path, NAMES)
         found = waveform.settle(time, vectors["vo2"], start.amplitude)

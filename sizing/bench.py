@@ -1,9 +1,7 @@
 """Command benches that start a transient from the state that predict gives."""
 
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -91,19 +89,6 @@ def deck(template, header, netlist, start, **params):
 # ngspice
 
 def simulate(text, folder, name, waveform):
-    """ngspice on the deck folder/name; returns folder/waveform, and a failed run raises."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / name
-    path.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise kit.SpiceError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    found = kit.errors(log) or ([f"exit status {done.returncode}"] if done.returncode else [])
-    if found:
-        raise kit.SpiceError(f"{path}: {found[0]}")
-    return folder / waveform
+    """kit.run on the deck folder/name; returns folder/waveform, and a failed run raises."""
+    kit.run(text, folder, Path(name).stem)
+    return Path(folder) / waveform

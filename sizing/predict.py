@@ -160,20 +160,17 @@ def operating_deck(point, netlist, itune, iref, control=None):
     )
 
 
-def held_copy(copy, itune, iref, levels, driven=None, control=None, source=None):
+def held_copy(copy, itune, iref, levels, driven=None, control=None, node2=None):
     """One copy of the cell with every node held by a source; the driven node also carries ac 1.
 
-    control holds the loop's control net. source replaces node 2's holder: a value, or a
-    net after an arrow ("-> vo2_all") that node 2 follows through a zero-volt source.
+    control holds the loop's control net, and node2, a reference net and a source value, replaces
+    node 2's holder.
     """
     lines = [bias(copy, itune, iref).rstrip()]
     for node in NODES:
         ac = " ac 1" if node == driven else ""
-        if node == "vo2" and source is not None and source.startswith("->"):
-            lines.append(f"Vh{copy}{node} {node}_{copy} {source[2:].strip()} dc 0")
-        else:
-            value = source if node == "vo2" and source is not None else f"dc {levels[node]:.9g}{ac}"
-            lines.append(f"Vh{copy}{node} {node}_{copy} 0 {value}")
+        reference, value = ("0", f"dc {levels[node]:.9g}{ac}") if node != "vo2" or node2 is None else node2
+        lines.append(f"Vh{copy}{node} {node}_{copy} {reference} {value}")
         lines.append(f"Cl{copy}{node} {node}_{copy} 0 {LOAD:g}")
     ports = " ".join(f"{name}_{copy}" for name in PORTS[5:])
     lines.append(f"X{copy} vdd 0 en iref{copy} itune{copy} {ports} vdta_osc")
@@ -609,7 +606,7 @@ def detector_deck(point, netlist, itune, iref, levels, control, frequency):
     saved = []
     for copy, amplitude in enumerate(DETECTOR_AMPLITUDES, 1):
         sine = f"dc {levels['vo2']:.9g} sin({levels['vo2']:.9g} {amplitude:g} {frequency:.9g})"
-        lines += held_copy(copy, itune, iref, levels, control=control, source=sine)
+        lines += held_copy(copy, itune, iref, levels, control=control, node2=("0", sine))
         saved += [f"i(vc{copy})"] + [f"v(x{copy}.{node})" for node in DETECTOR_NODES]
     lines += [
         ".control",
@@ -629,7 +626,7 @@ def family_deck(point, netlist, itune, iref, levels, sweep, controls):
     lines = ["* vdta_osc gm1 against its control for predict", header(point, netlist).rstrip()]
     lines += [f"Vdd vdd 0 {point.vdd:g}", f"Ven en 0 {point.vdd:g}", f"Vsweep vo2_all 0 dc {levels['vo2']:.9g}"]
     for copy, control in enumerate(controls, 1):
-        lines += held_copy(copy, itune, iref, levels, control=control, source="-> vo2_all")
+        lines += held_copy(copy, itune, iref, levels, control=control, node2=("vo2_all", "dc 0"))
     lines += [
         ".control",
         "set num_threads=1",

@@ -127,7 +127,7 @@ def test_run_writes_its_deck_log_and_waveform(tmp_path):
     path = bench.simulate(RESISTOR, tmp_path / "low", "tune.sp", "out.txt")
     assert path == tmp_path / "low" / "out.txt" and path.is_file()
     assert (tmp_path / "low" / "tune.sp").read_text() == RESISTOR
-    assert (tmp_path / "low" / "tune.log").is_file()
+    assert (tmp_path / "low" / "tune.out").is_file()
 
 
 def test_error_in_the_log_fails(tmp_path):

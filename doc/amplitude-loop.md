@@ -14,13 +14,13 @@ gm1 is now a PMOS pair whose tail current an amplitude loop sets. The pair sees 
 | fold loads | XMPLA, XMPLB from pc; XMPLFA, XMPLFB from pb | 2 Ic + 2 uA |
 | control | XMNC with XRC (150 kOhm) from vctl, XMNFL floor | Ic = 0.25 uA + (vctl - VGS) / 150 kOhm |
 
-The pair's z side carries Ic at balance, so the fold sink of 3 Ic less Ic leaves 2 Ic for the cascode, which the load of 2 Ic returns. The control current goes through the diode pc, whose copies set the tails and loads, and through a second diode nc for the sinks, so that the z node stays balanced while the loop moves Ic from 0.25 uA to about 10 uA (architecture, amplitude control and enable). With nodes 1 and 2 held at vcm1 and the control held (DC runs at tt of this step), the net current into node 1 is -24 nA at the floor, -54 nA at a control of 1 V and -0.25 uA at 2 V. A fixed 2 uA runs through each cascode as well, so that the fold stays fast when the loop sits at its floor. Its sink is a mirror of nf, a diode fed by a copy of the load with the same cascode (XMPFR, XMPFC), because sink and load drawn from nb and pb separately were 0.4 uA apart, which put node 2 about 80 mV off at the settled gm1.
+The pair's z side carries Ic at balance, so the fold sink of 3 Ic less Ic leaves 2 Ic for the cascode, which the load of 2 Ic returns. The control current goes through the diode pc, whose copies set the tails and loads, and through a second diode nc for the sinks, so that the z node stays balanced while the loop moves Ic from 0.25 uA to about 10 uA (architecture, amplitude control and enable). With nodes 1 and 2 held at vcm1 and the control held (DC runs at tt of this step), the net current into node 1 is -24 nA at the floor, -54 nA at a control of 1 V and -0.25 uA at 2 V. A fixed 2 uA runs through each cascode as well, so that the fold stays fast when the loop sits at its floor. Its sink is a mirror of nf, a diode fed by a copy of the load with the same cascode (XMPFR, XMPFC), because sink and load drawn from nb and pb separately were 0.4 uA apart in an operating point of this step (tt, control 1.4 V), which puts node 2 about 80 mV off at the settled gm1.
 
 With a third of the input, the pair sees about 90 mV of the 0.27 V on Vo2. It runs in moderate inversion, where the linear range of a pair is about 2 / (gm/ID), and the THD at Vo1 stays near 1 % (table below). Toward weak inversion the range does not shrink with the tail, so the loop moves the small-signal gm1 and not only a clipping level.
 
-The dividers add a lag of about 0.26 ns at 4 MHz into the pair's gates (about 38 fF at 6.7 kOhm), and the 40 fF across each upper resistor cancels it. pc, nc and pb each have 1 pF of decoupling, because the tails' drains follow the pair's common mode and pb picked up node 2 through the error amplifier's tail, and the loads on these nets then carried node 2 into node 1 (AC runs at 12 uA with node 1 held, in which each current into node 1 was taken apart). For the same reason the cascode taps vbn and vbp now have 4 pF each. vbn moved by 14 mV per volt of Vo2 through the x+ cascode, and the gm2 tail then coupled node 2 into the gm2 gates on node 1 (0.40 fF equivalent, 0.12 fF with the larger capacitor).
+The dividers add a lag of about 0.26 ns at 4 MHz into the pair's gates (about 38 fF at 6.7 kOhm, in AC runs of this step at tt with nodes 1 and 2 held), and the 40 fF across each upper resistor cancels it. pc, nc and pb each have 1 pF of decoupling, because the tails' drains follow the pair's common mode and pb picked up node 2 through the error amplifier's tail, and the loads on these nets then carried node 2 into node 1 (AC runs at 12 uA with node 1 held, in which each current into node 1 was taken apart). For the same reason the cascode taps vbn and vbp now have 4 pF each. vbn moved by 14 mV per volt of Vo2 through the x+ cascode, and the gm2 tail then coupled node 2 into the gm2 gates on node 1 (0.40 fF equivalent, 0.12 fF with the larger capacitor).
 
-Two forms were tried first and dropped. A long pair in strong inversion (2 x 1 um / 5 um) has a gate charge that couples node 2 into z whatever its current. Its 3.7 to 5.9 fF of equivalent C12 made the block oscillate at 2 MHz with gm1 at its floor, because C12 gm2 / C2 alone exceeded 1 / R1. A fold that carried only ratios of Ic was slow at the floor, and its lag added another 0.7 fF.
+Two forms were tried first and dropped. A long pair in strong inversion (2 x 1 um / 5 um) has a gate charge that couples node 2 into z whatever its current. Its 3.7 to 5.9 fF of equivalent C12 (the same AC runs) made the block oscillate at 2 MHz with gm1 at its floor in schematic transients of this step, because C12 gm2 / C2 alone exceeded 1 / R1. A fold that carried only ratios of Ic was slow at the floor, and its lag added another 0.7 fF.
 
 ## Amplitude loop
 
@@ -33,7 +33,7 @@ Two forms were tried first and dropped. A long pair in strong inversion (2 x 1 u
 | PI network | XRZ in series with XCI | 1.2 MOhm, 8.3 pF |
 | power-down | XMPDC pulls vctl to vss, XMPUC pulls pc to vdd, XMPDN pulls nc to vss | |
 
-The detector reads pk = peak of Vo2 - VGS, and the loop settles where the filtered pk equals pr. The loss of the follower, which conducts only near the peak, adds about 0.07 V to the 0.2 V target, so Vo2 settles near 0.27 V. The ripple filter has three poles (the detector's hold capacitor, XRF with XCF, and XCP against XRZ), all near 2 to 3.6 Mrad/s, and the integral zero sits at 0.1 Mrad/s. An earlier loop with an error amplifier of about 5 uS and a 0.5 pF filter squegged at the low end of the range, where the ripple at 0.7 to 1.7 MHz came through, and one of 3.7 uS rang with a period of about 20 cycles at 4 MHz.
+The detector reads pk = peak of Vo2 - VGS, and the loop settles where the filtered pk equals pr. The loss of the follower, which conducts only near the peak, adds about 0.07 V to the 0.2 V target, so Vo2 settles near 0.27 V. The ripple filter has three poles (the detector's hold capacitor, XRF with XCF, and XCP against XRZ), all near 2 to 3.6 Mrad/s, and the integral zero sits at 0.1 Mrad/s. In schematic transients of this step from enable, an earlier loop with an error amplifier of about 5 uS and a 0.5 pF filter squegged at the low end of the range, where the ripple at 0.7 to 1.7 MHz came through, and one of 3.7 uS rang with a period of about 20 cycles at 4 MHz.
 
 ## Settled state at 4 MHz
 
