@@ -79,8 +79,9 @@ def rising_crossings(time, value, level):
 
 def settle(time, vo2, expected, cycles=CYCLES):
     """Check the last cycles of Vo2 and measure them."""
-    if expected <= 0:
-        raise ValueError("expected amplitude must be positive")
+    # nan <= 0 is false, so the test is written to refuse nan as well
+    if not (math.isfinite(expected) and expected > 0):
+        raise ValueError(f"expected amplitude {expected!r} V is not positive")
     half = time >= time[0] + 0.5 * (time[-1] - time[0])
     level = 0.5 * (vo2[half].max() + vo2[half].min())
     edges = rising_crossings(time, vo2, level)
@@ -102,12 +103,12 @@ def settle(time, vo2, expected, cycles=CYCLES):
     if abs(drift) >= MAX_DRIFT:
         raise NotOscillating(f"envelope drift {100 * drift:.2f} % over {cycles} cycles")
 
-    grid = np.linspace(edges[0], edges[-1], 200 * cycles, endpoint=False)
-    samples = np.interp(grid, time, vo2)
-    centre = samples - samples.mean()
-    crest = math.sqrt(float(np.mean(centre ** 2))) / amplitude
-    if crest > MAX_CREST_RATIO:
-        raise NotOscillating(f"flat-topped, rms {crest:.3f} of the half peak-to-peak")
+    # each cycle on its own, so that a few clipped cycles are not averaged away
+    for number, (start, stop, half) in enumerate(zip(edges[:-1], edges[1:], amplitudes), 1):
+        samples = np.interp(np.linspace(start, stop, 200, endpoint=False), time, vo2)
+        crest = math.sqrt(float(np.mean((samples - samples.mean()) ** 2))) / half
+        if crest > MAX_CREST_RATIO:
+            raise NotOscillating(f"flat-topped in cycle {number} of {cycles}, rms {crest:.3f} of the half peak-to-peak")
 
     f0 = cycles / (edges[-1] - edges[0])
     return Oscillation(f0=float(f0), amplitude=amplitude, drift=drift, start=float(edges[0]), stop=float(edges[-1]))
