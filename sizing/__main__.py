@@ -75,15 +75,29 @@ def prediction(argv):
     return 0
 
 
-STEPS = {"lookup": lookup, "predict": prediction, "tables": tables.main}
+STEPS = {
+    "tables": (tables.main, "gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at every corner and temperature"),
+    "lookup": (lookup, "one point of a gm/ID table, from a device, corner, temperature, L and bias"),
+    "predict": (prediction, "the oscillation of a netlist over an itune range, from equation (5) with measured ports"),
+}
+
+
+def usage():
+    width = max(len(name) for name in STEPS)
+    lines = ["usage: python -m sizing STEP [options], and python -m sizing STEP --help for a step's options", "", "steps:"]
+    lines += [f"  {name:<{width}}  {about}" for name, (_, about) in STEPS.items()]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv):
+    if argv and argv[0] in ("-h", "--help"):
+        sys.stdout.write(usage())
+        return 0
     if not argv or argv[0] not in STEPS:
-        print(f"error: the step must be one of {', '.join(STEPS)}", file=sys.stderr)
+        print(f"error: the step must be one of {', '.join(STEPS)} (python -m sizing --help)", file=sys.stderr)
         return 2
     try:
-        return STEPS[argv[0]](argv[1:])
+        return STEPS[argv[0]][0](argv[1:])
     except (Usage, gmid.OutOfGrid, gmid.TableError, predict.PredictError, kit.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

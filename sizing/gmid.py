@@ -21,6 +21,7 @@ from sizing import kit, tables
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 AXES = ("L", "VGS", "VDS", "VSB")
+UNITS = {"L": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
 LOG = ("ID", "GM", "GMB", "GDS", "STH", "SFL")
 EDGE = 1e-9
 
@@ -97,7 +98,8 @@ class Table:
         for axis, value in point.items():
             values = self.grid[axis]
             if not values[0] - EDGE <= value <= values[-1] + EDGE:
-                raise OutOfGrid(f"{axis} = {value:g} lies outside the table, {values[0]:g} to {values[-1]:g}")
+                unit = UNITS[axis]
+                raise OutOfGrid(f"{axis} = {value:g} {unit} lies outside the table, {values[0]:g} to {values[-1]:g} {unit}")
 
     def along(self, field, l, vds, vsb):
         """A field over the VGS grid at one L, VDS and VSB."""

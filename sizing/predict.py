@@ -820,6 +820,7 @@ class Row:
     phases: tuple = field(default=())
     peaks: tuple = field(default=())
     loop: Loop | None = None
+    levels: dict = field(default_factory=dict)  # DC level of each output in oscillation
 
 
 def wrap(degrees):
@@ -857,9 +858,15 @@ def row(netlist, point, itune, iref, folder, osdi=()):
         model, settled, scale = converge(ports, settle_at, ideal_frequency(ports))
         amplitude = settled_amplitude(ports.sweep, ports.current, scale * model.gm1)
         loop = None
+    if loop is not None:
+        levels = loop.levels
+    elif math.isfinite(amplitude):
+        levels = dict(ports.levels, vo2=ports.levels["vo2"] + describing(ports.sweep, ports.current, amplitude)[1])
+    else:
+        levels = dict(ports.levels, vo2=math.nan)
     enable, start, _ = converge(ports, lambda model: (growth(model), None), ideal_frequency(ports))
     angles, peaks = phases(ports, model, scale, settled.imag)
-    return Row(itune, model, enable, start, scale, settled.imag / (2 * math.pi), amplitude, angles, peaks, loop)
+    return Row(itune, model, enable, start, scale, settled.imag / (2 * math.pi), amplitude, angles, peaks, loop, levels)
 
 
 COLUMNS = (
@@ -904,18 +911,9 @@ def values(result):
         "vo1_peak_mv": 1e3 * peak * result.peaks[0],
         "vo3_peak_mv": 1e3 * peak * result.peaks[2],
         "vo4_peak_mv": 1e3 * peak * result.peaks[3],
-        **loop_values(result.loop),
-    }
-
-
-def loop_values(loop):
-    """The loop's state, nan for a cell without a loop."""
-    if loop is None:
-        return dict.fromkeys(("control_v", "peak_v", "vo1_dc_v", "vo2_dc_v", "vo3_dc_v", "vo4_dc_v"), math.nan)
-    return {
-        "control_v": loop.control,
-        "peak_v": loop.detector.get("pk", math.nan),
-        **{f"{name}_dc_v": loop.levels[name] for name in ("vo1", "vo2", "vo3", "vo4")},
+        "control_v": math.nan if result.loop is None else result.loop.control,
+        "peak_v": math.nan if result.loop is None else result.loop.detector.get("pk", math.nan),
+        **{f"{name}_dc_v": result.levels[name] for name in ("vo1", "vo2", "vo3", "vo4")},
     }
 
 

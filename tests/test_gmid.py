@@ -81,8 +81,15 @@ EDGES = [
 @pytest.mark.parametrize("axis, point", EDGES)
 def test_point_just_outside_each_edge_fails(folder, axis, point):
     table = gmid.load("sg13_hv_nmos", "tt", 27, folder)
-    with pytest.raises(gmid.OutOfGrid, match=axis):
+    unit = "um" if axis == "L" else "V"
+    with pytest.raises(gmid.OutOfGrid, match=rf"^{axis} = \S+ {unit} lies outside the table, \S+ to \S+ {unit}$"):
         table.point(**point)
+
+
+def test_length_off_the_grid_names_its_unit(folder):
+    done = lookup(*BASE[:6], "0.3u", *BASE[7:], "--tables", str(folder))
+    assert done.returncode == 2
+    assert done.stderr == "error: L = 0.3 um lies outside the table, 0.45 to 10 um\n"
 
 
 @pytest.mark.parametrize("point", [dict(l=0.45, vgs=3.3, vds=3.3, vsb=1.8), dict(l=10.0, vgs=0.0, vds=0.5, vsb=0.0)])

@@ -1,0 +1,38 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sizing import __main__ as command
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def sizing(*argv):
+    return subprocess.run([sys.executable, "-m", "sizing", *argv], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("flag", ["--help", "-h"])
+def test_help_lists_every_step(flag):
+    done = sizing(flag)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    lines = done.stdout.splitlines()
+    for step in command.STEPS:
+        assert len([line for line in lines if line.split()[:1] == [step]]) == 1
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit"], ["--predict"]])
+def test_without_a_step_fails_in_one_line(argv):
+    done = sizing(*argv)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert "tables, lookup, predict" in done.stderr
+
+
+def test_step_help_exits_cleanly():
+    done = sizing("predict", "--help")
+    assert done.returncode == 0, done.stderr
+    assert "--itune" in done.stdout
