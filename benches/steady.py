@@ -189,11 +189,21 @@ def report(values):
         print(f"{name} = {values.get(name, math.nan):.6g}")
 
 
+def setting(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        sys.exit(f"steady: {name} is not set")
+    return value
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    point = predict.corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
+    folder = Path(setting("SIGNOFF_DIR"))
+    netlist = Path(setting("SIGNOFF_NETLIST"))
+    header = Path(setting("SIGNOFF_HEADER"))
+    try:
+        point = predict.corner(setting("SIGNOFF_CORNER"), float(setting("SIGNOFF_TEMP")))
+    except (predict.PredictError, ValueError) as error:
+        sys.exit(f"steady: {error}")
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
     if not predict.has_loop(netlist):

@@ -54,6 +54,24 @@ def test_clipped():
         settle("clipped.txt")
 
 
+def test_clipped_in_the_middle():
+    with pytest.raises(wf.NotOscillating, match="flat-topped in cycle 5 of 10"):
+        settle("clipped_middle.txt")
+
+
+def test_one_clipped_cycle_either_side_of_the_crest_limit():
+    assert settle("crest_0p749.txt").amplitude == pytest.approx(EXPECTED, rel=0.01)
+    with pytest.raises(wf.NotOscillating, match="cycle 5 of 10, rms 0.753"):
+        settle("crest_0p753.txt")
+
+
+@pytest.mark.parametrize("expected", [0.0, -0.35, float("nan"), float("inf")])
+def test_expected_amplitude_must_be_positive(expected):
+    time, vectors = wf.read_wrdata(CASES / "settled.txt", ["vo2"])
+    with pytest.raises(ValueError, match="not positive"):
+        wf.settle(time, vectors["vo2"], expected)
+
+
 def test_dead_line():
     time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(wf.NotOscillating, match="crossings"):
@@ -106,6 +124,19 @@ def test_bad_windows(start, stop, f0, message):
     time, value = distorted(2.9)
     with pytest.raises(wf.WaveformError, match=message):
         wf.harmonics(time, value, f0, start, stop)
+
+
+def test_one_cycle_window():
+    time, value = distorted(2.9)
+    amplitudes = wf.harmonics(time, value, F0, 3e-6, 4e-6)
+    assert amplitudes[:3] == pytest.approx([EXPECTED, 0.006 * 2.9 * EXPECTED, 0.008 * 2.9 * EXPECTED], rel=1e-3, abs=0)
+
+
+def test_window_far_under_one_cycle():
+    # 0.0005 periods lies within the whole-cycle tolerance of zero cycles
+    time, value = distorted(2.9)
+    with pytest.raises(wf.WaveformError, match="whole number of cycles"):
+        wf.harmonics(time, value, F0, 3e-6, 3e-6 + 0.5e-9)
 
 
 def test_flat_line_has_no_fundamental():

@@ -1,0 +1,108 @@
+"""Settling of the amplitude loop from enable, for doc/amplitude-loop.md: every node at rest, en released at 1 us.
+
+    build/venv/bin/python doc/loop_enable.py [CORNER ...]
+"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sizing import bench, kit, predict, waveform  # noqa: E402
+
+NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
+FOLDER = Path("build/predict/loop_enable")
+# itune of the corner table in doc/amplitude-loop.md
+ITUNE = {"tt": 3.17e-6, "slow": 7.36e-6, "fast": 1.55e-6}
+ENABLE = 1e-6
+STOP = 200e-6
+BAND = 0.02
+FINAL_CYCLES = 20
+
+DECK = """* vdta_osc_loop from rest, en released at {enable:g}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/design/operating.sp"
+
+Vdd vdd 0 {{vdd}}
+Ven en 0 PULSE(0 {{vdd}} {enable:g} 10n 10n 1 2)
+Iref vdd iref {{iref_nom}}
+Itune vdd itune {itune:g}
+X1 vdd 0 en iref itune vo1 vo2 vo3 vo4 vdta_osc
+Cl1 vo1 0 50f
+Cl2 vo2 0 50f
+Cl3 vo3 0 50f
+Cl4 vo4 0 50f
+
+.control
+set num_threads=1
+tran 2n {stop:g}
+wrdata enable.txt v(vo2) v(x1.vctl)
+.endc
+.end
+"""
+
+
+def cycle_amplitudes(time, value, level):
+    """Half peak-to-peak of value in each cycle between rising crossings of level, at each cycle's end."""
+    crossings = waveform.rising_crossings(time, value, level)
+    if len(crossings) < FINAL_CYCLES + 2:
+        raise waveform.NotOscillating(f"{len(crossings)} rising crossings of {level:.4g} V")
+    ends, amplitudes = [], []
+    for start, stop in zip(crossings[:-1], crossings[1:]):
+        inside = (time >= start) & (time <= stop)
+        ends.append(stop)
+        amplitudes.append((value[inside].max() - value[inside].min()) / 2)
+    return np.array(ends), np.array(amplitudes)
+
+
+def settling(time, value, enable=ENABLE, band=BAND):
+    """Time from enable until every later cycle's amplitude lies within band of the last cycles' mean.
+
+    Returns the time and that final amplitude. The last FINAL_CYCLES cycles must lie within the band
+    themselves, or the wave has not settled by the end of the run.
+    """
+    late = time >= time[-1] - (time[-1] - enable) / 4
+    ends, amplitudes = cycle_amplitudes(time, value, float(np.mean(value[late])))
+    final = float(np.mean(amplitudes[-FINAL_CYCLES:]))
+    outside = np.abs(amplitudes / final - 1) > band
+    if np.any(outside[-FINAL_CYCLES:]):
+        raise waveform.NotOscillating(f"the last {FINAL_CYCLES} cycles leave the {100 * band:g} % band")
+    last = np.nonzero(outside)[0]
+    settled = ends[last[-1]] if len(last) else ends[0]
+    return settled - enable, final
+
+
+def run(corner):
+    point = predict.corner(corner)
+    folder = FOLDER / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(kit.header(point.process, point.temp, point.res, point.cap) + f".param vdd={point.vdd:g}\n")
+    text = DECK.format(enable=ENABLE, header=header.resolve(), netlist=NETLIST, root=ROOT, itune=ITUNE[corner], stop=STOP)
+    path = bench.simulate(text, folder, "enable.sp", "enable.txt")
+    time, vectors = waveform.read_wrdata(path, ["vo2", "vctl"])
+    try:
+        took, amplitude = settling(time, vectors["vo2"])
+    except waveform.NotOscillating as reason:
+        return f"| {corner} | {1e6 * ITUNE[corner]:.3g} | not settled: {reason} | | |"
+    late = time >= time[-1] - 10e-6
+    return (f"| {corner} | {1e6 * ITUNE[corner]:.3g} | {1e6 * took:.1f} | {amplitude:.3f} "
+            f"| {float(np.mean(vectors['vctl'][late])):.3f} |")
+
+
+def main(corners):
+    print("| Corner | itune (uA) | settled to 2 % after enable (us) | Vo2 (V) | control (V) |")
+    print("|---|---|---|---|---|")
+    with ThreadPoolExecutor(len(corners)) as pool:
+        for line in pool.map(run, corners):
+            print(line)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:] or list(ITUNE))
