@@ -1,11 +1,15 @@
 """Corner table of doc/amplitude-loop.md: the loop's settled state at 4 MHz, a transient from it, and the
 range of gm1 R1 that the loop can set.
 
+A second transient runs at itune corrected by the first run's f0 on the predicted slope, as the steady bench's
+probe does; THD and the phase steps are those of the second run. The corners run at the same time, one thread each.
+
     build/venv/bin/python doc/loop_corners.py [NETLIST, design/vdta_osc_loop.spice by default]
 """
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,39 +48,54 @@ def gain_range(netlist, point, itune, iref, folder):
     return ends
 
 
-def main(netlist):
-    netlist = predict.check_netlist(netlist)
+def transient(template, point, folder, netlist, start):
+    text = bench.deck(template, header(point, folder), netlist.resolve(), start)
+    path = bench.simulate(text, folder, "steady.sp", "steady.txt")
+    time, vectors = waveform.read_wrdata(path, NAMES)
+    return time, vectors, waveform.settle(time, vectors["vo2"], start.amplitude)
+
+
+def corner_row(netlist, name):
+    itunes = BRACKETS[name]
     iref = operating.read()["iref_nom"]
     template = (Path(__file__).resolve().parents[1] / "benches" / "steady.sp").read_text()
-    print("| Corner | itune (uA) | f0 predicted (MHz) | f0 run (MHz) | control predicted / run (V) | Vo2 predicted / run (V) "
-          "| gm1 R1 settled | floor | ceiling | THD Vo1 (%) | phase error predicted / run (deg) | steps run (deg) | drift (%) |")
-    for name, itunes in BRACKETS.items():
-        point = predict.corner(name)
-        folder = FOLDER / name
-        folder.mkdir(parents=True, exist_ok=True)
-        rows = predict.predict(netlist, point, list(itunes), folder / "predict", jobs=2)
-        low, high = (bench.state(row) for row in rows)
-        slope = math.log(high.f0 / low.f0) / math.log(high.itune / low.itune)
-        itune = low.itune * (TARGET / low.f0) ** (1 / slope)
-        start = bench.between(low, high, itune)
-        settled = rows[0].scale * rows[0].model.gm1 * rows[0].model.r1
-        settled += (rows[1].scale * rows[1].model.gm1 * rows[1].model.r1 - settled) * math.log(itune / low.itune) / math.log(high.itune / low.itune)
-        floor, ceiling = gain_range(netlist, point, itune, iref, folder)
+    point = predict.corner(name)
+    folder = FOLDER / name
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = predict.predict(netlist, point, list(itunes), folder / "predict")
+    low, high = (bench.state(row) for row in rows)
+    slope = math.log(high.f0 / low.f0) / math.log(high.itune / low.itune)
+    itune = low.itune * (TARGET / low.f0) ** (1 / slope)
+    start = bench.between(low, high, itune)
+    settled = rows[0].scale * rows[0].model.gm1 * rows[0].model.r1
+    settled += (rows[1].scale * rows[1].model.gm1 * rows[1].model.r1 - settled) * math.log(itune / low.itune) / math.log(high.itune / low.itune)
+    floor, ceiling = gain_range(netlist, point, itune, iref, folder)
 
-        text = bench.deck(template, header(point, folder), netlist.resolve(), start)
-        path = bench.simulate(text, folder / "run", "steady.sp", "steady.txt")
-        time, vectors = waveform.read_wrdata(path, NAMES)
-        found = waveform.settle(time, vectors["vo2"], start.amplitude)
-        window = (found.f0, found.start, found.stop)
-        thd = waveform.thd_pct(time, vectors["vo1"], *window)
-        steps = waveform.phase_steps(time, vectors, *window)
-        phase = waveform.phase_error_deg(steps)
-        predicted = waveform.phase_error_deg(predicted_steps(rows, itune))
-        control = float(np.mean(vectors["vctl"][time >= found.start]))
-        print(f"| {name} | {1e6 * itune:.3g} | {start.f0 / 1e6:.3f} | {found.f0 / 1e6:.3f} | {start.control:.3f} / {control:.3f} "
-              f"| {start.amplitude:.3f} / {found.amplitude:.3f} | {settled:.2f} | {floor:.2f} | {ceiling:.2f} "
-              f"| {thd:.2f} | {predicted:.2f} / {phase:.2f} | {', '.join(f'{step:.2f}' for step in steps)} "
-              f"| {100 * found.drift:.2f} |")
+    _, _, first = transient(template, point, folder / "run", netlist, start)
+    corrected = bench.between(low, high, itune * (TARGET / first.f0) ** (1 / slope))
+    time, vectors, found = transient(template, point, folder / "probe", netlist, corrected)
+    window = (found.f0, found.start, found.stop)
+    thd = waveform.thd_pct(time, vectors["vo1"], *window)
+    steps = waveform.phase_steps(time, vectors, *window)
+    phase = waveform.phase_error_deg(steps)
+    predicted = waveform.phase_error_deg(predicted_steps(rows, corrected.itune))
+    control = float(np.mean(vectors["vctl"][time >= found.start]))
+    return (f"| {name} | {1e6 * itune:.3g} | {start.f0 / 1e6:.3f} | {first.f0 / 1e6:.3f} | {1e6 * corrected.itune:.3g} "
+            f"| {found.f0 / 1e6:.3f} | {corrected.control:.3f} / {control:.3f} "
+            f"| {corrected.amplitude:.3f} / {found.amplitude:.3f} | {settled:.2f} | {floor:.2f} | {ceiling:.2f} "
+            f"| {thd:.2f} | {predicted:.2f} / {phase:.2f} | {', '.join(f'{step:.2f}' for step in steps)} "
+            f"| {100 * found.drift:.2f} |")
+
+
+def main(netlist):
+    netlist = predict.check_netlist(netlist)
+    print("| Corner | itune predicted (uA) | f0 predicted (MHz) | f0 run (MHz) | itune corrected (uA) | f0 run (MHz) "
+          "| control predicted / run (V) | Vo2 predicted / run (V) | gm1 R1 settled | floor | ceiling | THD Vo1 (%) "
+          "| phase error predicted / run (deg) | steps run (deg) | drift (%) |")
+    print("|" + "---|" * 15)
+    with ThreadPoolExecutor(len(BRACKETS)) as pool:
+        for line in pool.map(lambda name: corner_row(netlist, name), BRACKETS):
+            print(line, flush=True)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""Settling of the amplitude loop from enable, for doc/amplitude-loop.md: every node at rest, en released at 1 us.
+"""Settling of the amplitude loop from enable, for doc/amplitude-loop.md: every node at 0 V (uic, as in the tune
+bench), en released at 1 us.
 
     build/venv/bin/python doc/loop_enable.py [CORNER ...]
 """
@@ -41,7 +42,7 @@ Cl4 vo4 0 50f
 
 .control
 set num_threads=1
-tran 2n {stop:g}
+tran 2n {stop:g} uic
 wrdata enable.txt v(vo2) v(x1.vctl)
 .endc
 .end

@@ -15,7 +15,7 @@ We keep the paper's topology and its characteristic equation (2), but the z copy
 | vo3 | 4 (x-) | -180 |
 | vo4 | 3 (zc) | -270 |
 
-The first cut is described in doc/first-cut.md, with its hand calculation and its operating points. It is still the signed-off cell. Its successor, with gm1 as a linear pair under an on-chip amplitude loop, is the hand-written candidate design/vdta_osc_loop.spice, described in doc/amplitude-loop.md with the reasons why it is not signed off yet.
+The first cut is described in doc/first-cut.md, with its hand calculation and its operating points. It is still the cell that signoff judges, with the open rows of signoff/pending. Its successor, with gm1 as a linear pair under an on-chip amplitude loop, is the hand-written candidate design/vdta_osc_loop.spice, described in doc/amplitude-loop.md with the reasons why it is not signed off yet.
 
 ## Pins
 
@@ -32,13 +32,27 @@ The first cut is described in doc/first-cut.md, with its hand calculation and it
     make        # build/venv, the gm/ID tables in build/tables, the layout build/gds/vdta_osc.gds and the Verilog-A model build/osdi/zc_vdta.osdi
     make test   # the same, then the Python tests and signoff run signoff/vdta_osc.toml
 
+`make` needs these machine tools on the PATH, and .ci/run stops with a one-line error naming any that is missing:
+
+| Tool | Used for |
+|---|---|
+| ngspice | the tables, predict and every bench |
+| klayout | the layout generator (the `klayout` module of $PYTHON_EXE) |
+| openvaf | the Verilog-A model |
+| python3 with venv (Debian's python3-venv) | build/venv |
+| signoff | the project's sign-off, in `make test` |
+
 The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make` installs the pinned packages of requirements.txt into build/venv, which the tune bench's post script and the tool use, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
 
-While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor. The bench steady measures the block at 4 MHz (phase steps, THD at Vo1, the Vo1 amplitude) at each corner and in the 30 mismatch samples at tt. It runs predict on its own netlist, finds itune for 4 MHz, and starts the transient from the amplitude loop's predicted state with .ic and without uic, with at most one correction probe, and the samples reuse the typical prediction, which build/steady caches. The first cut has no loop, so on it the bench prints nan.
+While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic. `signoff sim` runs on every core unless given `-j N`, and `-D variant=_loop` runs a bench on the loop candidate design/vdta_osc_loop.spice instead of the first cut:
+
+    signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -j 2 -D variant=_loop
+
+Of the other benches, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor. The bench steady measures the block at 4 MHz (phase steps, THD at Vo1, the Vo1 amplitude) at each corner and in the 30 mismatch samples at tt. It runs predict on its own netlist, finds itune for 4 MHz, and starts the transient from the amplitude loop's predicted state with .ic and without uic, with at most one correction probe, and the samples reuse the typical prediction, which build/steady caches. The first cut has no loop, so on it the bench prints nan.
 
 ## Sizing tool
 
-The tool is the package sizing/, run as `build/venv/bin/python -m sizing STEP`. Its first step, `tables`, sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every section of cornerMOShv (tt, ss, ff, sf, fs) and at 0, 27 and 85 C, and writes thirty tables in the layout of the gm/ID starter kit, which pygmid's Lookup reads. `make` runs it with one ngspice run per table and as many at a time as the machine has cores. doc/gmid.md describes the grid and the accuracy of the look-up.
+The tool is the package sizing/, run as `build/venv/bin/python -m sizing STEP`; `python -m sizing --help` lists the steps. Its first step, `tables`, sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every section of cornerMOShv (tt, ss, ff, sf, fs) and at 0, 27 and 85 C, and writes thirty tables in the layout of the gm/ID starter kit, which pygmid's Lookup reads. `make` runs it with one ngspice run per table and as many at a time as the machine has cores. doc/gmid.md describes the grid and the accuracy of the look-up.
 
     build/venv/bin/python -m sizing lookup sg13_hv_nmos --corner tt --temp 27 --l 0.5u --vgs 0.8 --vds 1.65
     build/venv/bin/python -m sizing lookup sg13_hv_pmos --corner ss --temp 85 --l 2u --gm-id 15 --vds 1.0 --vsb 0
@@ -48,8 +62,9 @@ The tool is the package sizing/, run as `build/venv/bin/python -m sizing STEP`. 
 The step `predict` takes any netlist that holds vdta_osc with the cell's ports (the schematic, the extracted netlist of a signoff run, or the behavioural view in veriloga/) and predicts the oscillator over the itune range at a corner of the specification:
 
     build/venv/bin/python -m sizing predict design/vdta_osc.spice --corner slow --temp 85 --itune 0.2u,1u,3u,12u
+    build/venv/bin/python -m sizing predict veriloga/vdta_osc_model.spice --osdi build/osdi/zc_vdta.osdi --corner tt --itune 3u
 
-It reads the corner's process, supply, resistor and capacitor sections from signoff/vdta_osc.limits.toml, measures the port admittances and the large-signal gm1 of the netlist in ngspice, and writes CSV on standard output with one row for each itune: f0, the Vo2 amplitude, the settled gm1 R1', the growth rate and damping at enable, k, the parameters of equation (5) and the four output phases. doc/predictor.md explains the method and its accuracy. The tune bench runs it on its own extracted netlist and prints the prediction errors.
+It reads the corner's process, supply, resistor and capacitor sections from signoff/vdta_osc.limits.toml, measures the port admittances and the large-signal gm1 of the netlist in ngspice, and writes CSV on standard output with one row for each itune: f0, the Vo2 amplitude, the settled gm1 R1', the growth rate and damping at enable, k, the parameters of equation (5), the four output phases and amplitudes, the DC level of every output and, for a cell with the amplitude loop, its control and detector levels. doc/predictor.md lists every column and explains the method and its accuracy. The tune bench runs it on its own extracted netlist and prints the prediction errors.
 
 pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, checks against a second simulation).
 
