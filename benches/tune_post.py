@@ -10,21 +10,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sizing import kit, operating, predict, waveform  # noqa: E402
 
 NAMES = ["vo2", "i_vdd", "i_iref", "i_itune"]
-FIGURES = ["f_low_mhz", "f_high_mhz", "idd_low_ua", "idd_high_ua", "idd_max_ua", "vo2_low_v", "vo2_high_v"]
+FIGURES = ["f_low_mhz", "f_high_mhz", "idd_low_ua", "idd_high_ua", "idd_max_ua", "vo2_low_v", "vo2_high_v",
+           "vo2_dc_low_v", "vo2_dc_high_v"]
 PREDICTED = ["f_low_predicted_mhz", "f_high_predicted_mhz", "vo2_low_predicted_v", "vo2_high_predicted_v",
-             "f_error_pct", "vo2_error_pct"]
+             "vo2_dc_low_predicted_v", "vo2_dc_high_predicted_v", "f_error_pct", "vo2_error_pct"]
 
 
 def end(path, expected):
     time, vectors = waveform.read_wrdata(path, NAMES)
     oscillation = waveform.settle(time, vectors["vo2"], expected)
     supply = vectors["i_vdd"] + vectors["i_iref"] + vectors["i_itune"]
-    return oscillation, waveform.cycle_average(time, supply, oscillation.start, oscillation.stop)
+    window = (oscillation.start, oscillation.stop)
+    return (oscillation, waveform.cycle_average(time, supply, *window),
+            waveform.cycle_average(time, vectors["vo2"], *window))
 
 
 def figures(folder, expected):
-    low, idd_low = end(folder / "tune_low.txt", expected)
-    high, idd_high = end(folder / "tune_high.txt", expected)
+    low, idd_low, level_low = end(folder / "tune_low.txt", expected)
+    high, idd_high, level_high = end(folder / "tune_high.txt", expected)
     return {
         "f_low_mhz": low.f0 / 1e6,
         "f_high_mhz": high.f0 / 1e6,
@@ -33,6 +36,8 @@ def figures(folder, expected):
         "idd_max_ua": max(idd_low, idd_high) * 1e6,
         "vo2_low_v": low.amplitude,
         "vo2_high_v": high.amplitude,
+        "vo2_dc_low_v": level_low,
+        "vo2_dc_high_v": level_high,
     }
 
 
@@ -54,6 +59,8 @@ def compare(measured, rows):
         "f_high_predicted_mhz": f_high,
         "vo2_low_predicted_v": low.amplitude,
         "vo2_high_predicted_v": high.amplitude,
+        "vo2_dc_low_predicted_v": low.levels["vo2"],
+        "vo2_dc_high_predicted_v": high.levels["vo2"],
         "f_error_pct": error_pct((f_low, f_high), (measured["f_low_mhz"], measured["f_high_mhz"])),
         "vo2_error_pct": error_pct((low.amplitude, high.amplitude), (measured["vo2_low_v"], measured["vo2_high_v"])),
     }

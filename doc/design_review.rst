@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings R1 to R22 of the design review of the architecture, each with its failing case, its severity, the fix and the test or run of this project that covers it. Where the part is not built yet, the row names the step of the architecture's order of work that will cover it.
+The first table holds the findings R1 to R22 of the design review of the architecture, each with its failing case, its severity, the fix and the test or run of this project that covers it. Where the fix is not built yet, the row names the part, not built yet, that will cover it.
 
 A finding is high when a row of the specification or a check of our own passes or fails falsely, or when the block cannot work or cannot meet a row, medium when a figure is off or a margin is lost, and low when only cost or time is at stake.
 
@@ -21,7 +21,7 @@ Findings
      - With gm1 R1 just above 1 the oscillation grows by a few percent over the whole run, yet t90 against the run's own final amplitude passes and an FFT still finds a tone. A steady run started from .ic shows a sine that is really dying.
      - high
      - A bench takes its figures only when Vo2 is at least half the expected amplitude, drifts less than 2 % over the last ten cycles and has no flat tops, and prints nan otherwise. t90 is the last entry of the Vo2 envelope into the 10 % band, and the steady bench sets .ic on node 2 as well.
-     - ``sizing/waveform.py`` applies the guard in the tune bench. Covered by ``tests/test_waveform.py`` on the waveforms of ``tests/cases/`` (a dying, a growing and a clipped oscillator, drifts of 1.9 %, 2.1 % and -2.1 %, amplitudes of 0.51 and 0.49 of the expected one, and garbled files) and by ``tests/test_tune_post.py::test_dead_end_gives_nan``. The t90 rule and the .ic on node 2 are not built yet and come with step 4, the steady bench, and step 5, the start-up bench.
+     - ``sizing/waveform.py`` applies the guard in the tune bench. Covered by ``tests/test_waveform.py`` on the waveforms of ``tests/cases/`` (a dying, a growing and a clipped oscillator, drifts of 1.9 %, 2.1 % and -2.1 %, amplitudes of 0.51 and 0.49 of the expected one, and garbled files) and by ``tests/test_tune_post.py::test_dead_end_gives_nan``. The steady bench sets .ic on node 2 (R10). The t90 rule comes with the start-up bench, not written yet (``vdta_osc:spec:startup`` in ``signoff/pending``).
    * - R2
      - With en low the iref source keeps pushing 1 uA into a pin whose switch is off, and the pin rises to 17.9 V. The power-down figure is then the bench's and not the block's.
      - high
@@ -31,7 +31,7 @@ Findings
      - Two runs of one trnoise deck give different node voltages even with a seed set, while trrandom with a fixed seed repeats. A start-up seeded by noise alone moves t90 by about 10 %, which fails the start-up prediction row on a bad draw.
      - high
      - The tool sizes the trnoise current from .noise and checks it against .noise on a static case. The start-up bench in sign-off injects the same density as seeded trrandom, and a study deck runs the trnoise form ten times and must show a t90 spread under 1 %.
-     - Not built yet. Step 5, the enable kick, the noise source and the start-up bench (``sizing:noise_source`` in ``signoff/pending``).
+     - Not built yet. The noise source at node 1 and the start-up bench that injects it will cover it, neither written yet (``sizing:noise_source`` and ``vdta_osc:spec:startup`` in ``signoff/pending``).
    * - R4
      - k = w C1 R1 follows R1 C1, and at the fast corner rhigh is 0.80 and cmim 0.90 of typical, so k = 30 falls to 21.5. The k term alone is then 2.66 of the specification's 3 degrees, and the node 3 pole adds to it on the Vo4 to Vo1 step.
      - high
@@ -41,7 +41,7 @@ Findings
      - The Hdl21 venv fails to install and the emitter quietly writes the plain deck. CI stays green and the Hdl21 path is not run again.
      - high
      - Without Hdl21 the emitter stops with an error unless ``--plain`` is given, and ``.ci/run`` fails when the venv does not import. A test checks that both forms hold the same devices, sizes and nets.
-     - Not built yet. Step 6, the sizer and the Hdl21 emitter (``sizing:hdl21`` in ``signoff/pending``). The first cut's netlist is written directly and has no emitter.
+     - Not built yet. The Hdl21 emitter, not written yet, will cover it (``sizing:hdl21`` in ``signoff/pending``). The first cut's netlist is written by hand and has no emitter.
    * - R6
      - With R1 to R3 returned to vss the signal nodes sit at 0 V, where the gm1 input pair, the cascoded outputs and the gm2 input cannot be biased at 2.97 V.
      - high
@@ -51,12 +51,12 @@ Findings
      - The start-up bench trims itune until f0 is 4 MHz, and the prediction row then compares 4 MHz with the specified 4 MHz, which cannot fail.
      - high
      - The tool writes its f0 and start-up predictions per corner as a table over itune. The benches start from the tool's itune for 4 MHz with at most one correction probe, and the error is taken at the itune actually used. A test shifts the table by 20 % and the f0_prediction row must fail.
-     - Partly built. ``python -m sizing predict`` writes f0, the Vo2 amplitude and the growth rate as a table over itune at each corner (``doc/predictor.md``), and the tune bench compares it with the extracted transient at the two itune values it actually ran, in the project's row tune_prediction (worst 6.6 % at fast, 0 C, in the signoff run of step 3). The start-up bench's comparison at the trimmed itune and the test with a table shifted by 20 % come with step 5 (``spec:f0_prediction`` in ``signoff/pending``).
+     - Partly built. ``python -m sizing predict`` writes f0, the Vo2 amplitude and the growth rate as a table over itune at each corner (``doc/predictor.md``), and the tune bench compares it with the extracted transient at the two itune values it actually ran, in the project's row tune_prediction (worst 6.6 % at fast, 0 C, in every signoff run). The comparison at the trimmed itune and the test with a table shifted by 20 % come with the start-up bench, not written yet (``vdta_osc:spec:f0_prediction`` in ``signoff/pending``).
    * - R8
      - The node 3 pole limits R2 to about 14 kOhm, so Vo4 is only about Vo2 / 60. With k near 42 the slow corner needs gm2 of 1.4 to 1.65 mS at 8 MHz, about 110 uA in each input device, against the specification's 400 uA.
      - high
      - The sizing file lists each branch current, the excess gain, k and the four output amplitudes at each corner, and C2 is kept as small as its parasitics allow. The hand calculation shows the current at 8 MHz at the slow corner.
-     - ``doc/first-cut.md``, supply current and output amplitudes. k is 28 at tt, where Vo1 to Vo4 peak at 12.6, 353, 10.7 and 24.2 mV. The hand calculation gives 296 uA at 8 MHz at the slow corner, and the op bench reads 344 to 361 uA at the top of the itune range. The tune bench measures the supply with the pin currents at both ends of the range, 353.7 uA worst after extraction (``doc/tuning.md``). Covered by ``tests/test_firstcut.py::test_supply_hand_sum`` and ``tests/test_benches.py::test_tune_against_hand_calculation``. The sizing file comes with step 6, the sizer.
+     - ``doc/first-cut.md``, supply current and output amplitudes. k is 28 at tt, where Vo1 to Vo4 peak at 12.6, 353, 10.7 and 24.2 mV. The hand calculation gives 296 uA at 8 MHz at the slow corner, and the op bench reads 344 to 361 uA at the top of the itune range. The tune bench measures the supply with the pin currents at both ends of the range, 353.7 uA worst after extraction (``doc/tuning.md``). Covered by ``tests/test_firstcut.py::test_supply_hand_sum`` and ``tests/test_benches.py::test_tune_against_hand_calculation``. The sizing file comes with the sizer, not written yet (``sizing:sizer`` in ``signoff/pending``).
    * - R9
      - A delay tau in gm1 or gm2 settles the loop at gm1 R1 = 1 / (1 + k w tau) and puts a ceiling on f0 that no gm2 can pass. A mirror lag of 1.4 ns caps f0 at 3.2 MHz, and a predictor that takes gm1 = 1 / R1 misses f0 by 12 % at 0.2 ns.
      - high
@@ -66,17 +66,17 @@ Findings
      - With .ic on the AGC node at its settled value, gm1 R1' is 1 and the growth rate is zero. Each of the 30 samples and 3 corners of the steady bench either does not oscillate or grows from numerical residue.
      - high
      - The steady bench sets .ic on the whole predicted state without uic (the AGC node, node 2 at its DC level plus the predicted amplitude, nodes 1, 3 and 4 at their DC levels). It prints the amplitude drift, and a run that has not settled prints nan.
-     - ``benches/steady.py`` starts from the state that predict gives (control, integrator node, detector, node 2 at its DC level plus the amplitude, nodes 1, 3 and 4 at their DC levels) with .ic and without uic, and prints the drift. Covered by ``tests/test_bench.py::test_initial_conditions_hold_every_node_without_uic``, ``tests/test_steady.py::test_unsettled_run_prints_nan_for_every_figure`` and ``tests/test_waveform.py::test_dead_line``. From rest the candidate's loop takes 30 to 60 us (``doc/amplitude-loop.md``, settling and the start-up budget).
+     - ``benches/steady.py`` starts from the state that predict gives (control, integrator node, detector, node 2 at its DC level plus the amplitude, nodes 1, 3 and 4 at their DC levels) with .ic and without uic, and prints the drift. Covered by ``tests/test_bench.py::test_initial_conditions_hold_every_node_without_uic``, ``tests/test_steady.py::test_unsettled_run_prints_nan_for_every_figure`` and ``tests/test_waveform.py::test_dead_line``. From enable with every node at rest the candidate's loop takes 64.0, 89.8 and 62.7 us at tt, slow and fast to settle within 2 % (``doc/loop_enable.py``), which is why the bench starts from the predicted state.
    * - R11
      - About 100 extracted devices at 1 ns steps cost about 1.8 s per simulated microsecond. With an itune search of 4 to 8 probes, the 33 steady runs alone take 38 to 65 minutes of ngspice, against 60 minutes for the whole CI run.
      - low
-     - The predict step writes itune for 4 MHz at each corner, the decks make at most one correction probe, and the mismatch samples reuse the typical value.
-     - ``doc/budget.md`` gives the measured time of each bench run and of the whole CI run on a clean clone (659 s on 8 cores and 1303 s on 2 cores with the gm/ID tables), and ``.ci/run`` prints its wall time and the number of cores. The single-probe decks come with step 3, the predictor, step 4, the steady bench, and step 5, the start-up bench.
+     - predict writes itune for 4 MHz at each corner, the decks make at most one correction probe, and the mismatch samples reuse the typical value.
+     - ``doc/budget.md`` gives the measured time of each bench run and of the whole CI run on a clean clone (659 s on 8 cores and 1303 s on 2 cores with the gm/ID tables), and ``.ci/run`` prints its wall time and the number of cores. The steady bench starts from predict's itune for 4 MHz with at most one probe, and its samples reuse the typical prediction (``tests/test_steady.py::test_never_a_second_probe`` and ``test_sample_never_probes``). The start-up bench, not written yet, is to do the same.
    * - R12
      - At enable the nodes leave the rails by 0.3 to 1 V, about ten thousand times the noise, so a noise-based formula does not describe start-up. Growth from 70 uV of noise already takes 3.5 to 4.6 us at the slow corner, and the spread of the noise moves it by about 13 %.
      - high
-     - Nodes 1 to 4 are held while vcm and the biases settle and are then released from a defined state. The plan first used a kick of about 10 % of the AGC target on node 2, and now releases from a point of the settled oscillation (R18 to R22). The trnoise source stays at node 1.
-     - Not built yet. Step 5, the enable kick, the noise source and the start-up bench at each corner, with the trnoise study of R3. The first cut has no enable kick and does not measure t90 (``doc/first-cut.md``, open in this cut).
+     - Nodes 1 to 4 are held while vcm and the biases settle and are then released from a defined state. A kick of about 10 % of the AGC target on node 2 was the first answer, and a release from a point of the settled oscillation replaced it (R18 to R22). The trnoise source stays at node 1.
+     - Not built yet. The release at enable, the noise source and the start-up bench at each corner will cover it, with the trnoise study of R3 (``vdta_osc:spec:startup`` and ``sizing:noise_source`` in ``signoff/pending``). The first cut has no enable kick and does not measure t90 (``doc/first-cut.md``, open in this cut).
    * - R13
      - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
      - high
@@ -86,52 +86,52 @@ Findings
      - gm1 R1 = 5 at enable at the slow corner needs 42 uA on the z side, against the first cut's fixed 6 uA fold sink and 4.5 uA load. Node 1 goes to its limit, node 2 would sit about 1.6 V off against a 0.42 V window, and nothing oscillates.
      - high
      - The fold sink and load are fixed ratios of the loop-controlled current, so that only mismatch is left at z.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). Fold sinks and loads are copies of the diodes that carry the control current, plus a fixed 2 uA sunk through a replica of its load. With nodes 1 and 2 held at vcm1, the schematic at tt drives -24 nA into node 1 at the floor, -54 nA at a control of 1 V and -0.25 uA at 2 V. Under mismatch it moves by 0.1 to 0.3 uA, and the steady bench's samples did not settle in 20 of 30 (``spec:phase`` in ``signoff/pending``). The start-up bench from enable comes with step 5.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). Fold sinks and loads are copies of the diodes that carry the control current, plus a fixed 2 uA sunk through a replica of its load. With nodes 1 and 2 held at vcm1, the schematic at tt and itune 3.17 uA drives 10 nA into node 1 at the floor, 40 nA at a control of 1 V and 233 nA at 2 V (``doc/loop_balance.py``). Under mismatch it moves by 0.1 to 0.3 uA, and the steady bench's samples did not settle in 20 of 30 (``vdta_osc:spec:phase`` in ``signoff/pending``). The start from enable is left to the start-up bench, not written yet (``vdta_osc:spec:startup``).
    * - R15
      - A 5 / 2 um pair with a start-up gain of 5, held by the loop at Vo2 = 0.35 V, gives 3.2, 4.3 and 4.8 % of third harmonic at Vo1 at slow, typical and fast, against the specification's 3 %.
      - high
      - The start-up gain comes from a boost that the loop removes, so that the steady pair keeps its overdrive, or the sizer caps Vo2 where the steady pair stays linear.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to a ceiling of 1.9 to 2.8 / R1 while the pair sees only a third of Vo2, so the pair stays linear at the settled 0.27 V (THD at Vo1 1.0 to 1.3 % on the schematic). The steady bench's thd row and the sizer's estimate (step 6) follow.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to a ceiling of 1.9 to 2.8 / R1 while the pair sees only a third of Vo2, so the pair stays linear at the settled 0.27 V (THD at Vo1 1.0 to 1.3 % on the schematic). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``), and the sizer, not written yet, is to give its own estimate (``sizing:sizer``).
    * - R16
      - At a start-up gain of 5 each start-up clips node 2, and the loop must cut gm1 by about 25. In an envelope model the loop settles in 3.9 to 36 us depending on its form, plus about 1.5 us of bias wake-up, while ln 9 / sigma gives 1.5 us, 4 to 20 times short.
      - high
      - A proportional and integral loop with a ripple filter of at least second order and a short bias wake-up. The predictor models the loop as a state and takes t90 as wake-up plus growth plus loop settling.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``): a proportional and integral loop (1.2 MOhm, 8.3 pF) behind a three-pole ripple filter. predict gives its settled control and amplitude (``tests/test_loop.py``) but not t90. From a control 5 % off it settles in about 8 us and from rest in 30 to 60 us, so the 5 us row needs the preset of step 5.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``): a proportional and integral loop (1.2 MOhm, 8.3 pF) behind a three-pole ripple filter. predict gives its settled control and amplitude (``tests/test_loop.py``) but not t90. From a control 5 % off it settled in about 8 us in a run whose deck was not kept. From enable with every node at rest it takes 64.0, 89.8 and 62.7 us to settle within 2 % at tt, slow and fast, at itune 3.17, 7.36 and 1.55 uA (``doc/loop_enable.py``, with ``tests/test_loop_enable.py``). The 5 us row therefore needs the release from a preset, which comes with the start-up bench, not written yet (``vdta_osc:spec:startup`` and ``vdta_osc:spec:startup_prediction``).
    * - R17
-     - The steady bench needs the settled AGC node and Vo2 amplitude, which only a describing-function gm1 gives, and the plan had put that model in the later sizer. Started from a guess, each of the 30 samples needs 10 to 36 us of loop settling against about 10 us simulated, and prints nan.
+     - The steady bench needs the settled AGC node and Vo2 amplitude, which only a describing-function gm1 gives, and that model had been left to the sizer. Started from a guess, each of the 30 samples needs 10 to 36 us of loop settling against about 10 us simulated, and prints nan.
      - high
-     - The predictor carries the describing-function gm1 from step 3 and is held against the tune bench's f0 and Vo2 amplitude. Step 4 adds the loop's settled state, and a tune prediction row of the project checks the predictor on the new gm1 in each CI run.
-     - Partly built. The predictor carries the describing-function gm1 and is held against the extracted tune bench at every corner and at 0, 27 and 85 C in each signoff run. The f0 row tune_prediction is met (worst 6.6 %). The amplitude row tune_amplitude_prediction misses at fast and at tt, 0 C (worst 14.4 %, case P4) and is a stretch row until the linear gm1. predict now gives the loop's settled state for a cell that has one (control, detector level, DC levels, the amplitude that the detector holds), and the steady bench starts from it.
+     - The predictor carries the describing-function gm1 and is held against the tune bench's f0 and Vo2 amplitude. With the amplitude loop it adds the loop's settled state, and a tune prediction row of the project checks the predictor on the new gm1 in each CI run.
+     - Partly built. The predictor carries the describing-function gm1 and is held against the extracted tune bench at every corner and at 0, 27 and 85 C in each signoff run. The f0 row tune_prediction is met (worst 6.6 %). The amplitude row tune_amplitude_prediction misses at fast and at tt, 0 C (worst 14.4 %, case P4) and is listed in ``signoff/pending`` (``vdta_osc:spec:tune_amplitude_prediction``). predict now gives the loop's settled state for a cell that has one (control, detector level, DC levels, the amplitude that the detector holds), and the steady bench starts from it.
    * - R18
      - The settled gm1 R1 spreads from 0.76 at slow to 1.29 at fast at 4 MHz, so a replica preset of 1.00 leaves envelope errors of up to 19 % and t90 of 5.1 to 8.3 us. The R1-fault copy oscillates once gm1 reaches 4.77 / R1 at slow, so a start-up gain of 5 on that preset lets the fault pass.
      - high
      - The loop's range covers the spread over corners and itune, and t90 is budgeted as wake-up plus recovery from the worst preset error. The gm1 ceiling stays below the value at which the fault copy oscillates.
-     - In the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) the loop's range runs from a floor of 0.16 to 0.22 / R1 to a ceiling of 1.87 to 2.80 / R1, against a settled gm1 R1 of 0.31 to 0.49 at 4 MHz and 0.14 to 0.77 over the itune range. The ceiling stays 2.6 times below the 4.8 / R1 at which the R1-fault copy oscillates at slow. The start-up bench with the fault comes with step 5.
+     - In the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) the loop's range runs from a floor of 0.16 to 0.22 / R1 to a ceiling of 1.87 to 2.80 / R1, against a settled gm1 R1 of 0.31 to 0.49 at 4 MHz and 0.14 to 0.77 over the itune range. The ceiling stays 2.6 times below the 4.8 / R1 at which the R1-fault copy oscillates at slow. The start-up bench with the R1 fault, neither built yet, will cover the fault (``vdta_osc:spec:startup`` and ``fault:short_r1``).
    * - R19
      - An error at node 1 returns at node 2 multiplied by the ratio of the Vo2 to the Vo1 amplitude. At slow a 2 kOhm follower and a 1 kOhm switch put node 1 4 mV off, +12 % of the release amplitude and +30 % with a 2 % ratio error in gm2's loads, which costs 0.6 to 1.2 us.
      - medium
      - Node 1 is sensed on its own side of the hold switch, or gm1's output is steered to a dummy during the hold. The gm2 offset is budgeted to about 0.3 A / k.
-     - Not built yet. Step 5, the start-up bench, with the release amplitude against the target.
+     - Not built yet. The start-up bench, not written yet, is to check the release amplitude against the target (``vdta_osc:spec:startup``).
    * - R20
      - The true DC level of node 2 carries the z imbalance over gm1, and 0.13 uA fills the 35 mV band at slow. The first cut's z mirrors give a sigma of 0.17 uA, and switch injection adds 5 to 10 mV.
      - medium
      - A two-phase hold first servoes node 2 until node 1's hold current is zero and then adds the amplitude as a charge step from a capacitor ratio.
-     - Not built yet. Step 5, the start-up bench, run under mismatch samples.
+     - Not built yet. The start-up bench, not written yet, run under mismatch samples (``vdta_osc:spec:startup``).
    * - R21
      - Vo2 is static during the hold, so a mean rectifier reads pi / 2 of its settled value and drives the fast corner to -12.9 % after an exact preset. An AC-coupled rectifier reads zero and drives +20 to +27 %.
      - medium
      - A DC-coupled peak detector, or rectifier and filter states held at the target reading with the proportional path off until one cycle after release.
-     - The candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) senses the peak with a DC-coupled follower on 2 pF, whose level predict gives and the steady bench presets. A peak-to-valley form was tried and taken out (``doc/amplitude-loop.md``, mismatch). The release from a held state comes with step 5.
+     - The candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) senses the peak with a DC-coupled follower on 2 pF, whose level predict gives and the steady bench presets. A peak-to-valley form was tried and taken out (``doc/amplitude-loop.md``, mismatch). The release from a held state comes with the start-up bench, not written yet (``vdta_osc:spec:startup``).
    * - R22
      - At fast with a 200 kHz loop, a gm1 preset of 1.000 gives -10.17 % and t90 = 3.06 us, and 1.008 gives -9.90 % and 1.50 us. A 0.3 % change of amplitude halves t90, so no prediction holds it within 10 % near the band's edge.
      - high
      - The predicted worst excursion stays within 5 % at each corner, or the release sits well below the band (about 0.6 A) with a damped approach from one side.
-     - Not built yet. Step 5, the start-up bench and the start-up prediction, with a test of the predictor's excursion at each corner against the bench.
+     - Not built yet. The start-up bench and the start-up prediction, neither written yet, with a test of the predictor's excursion at each corner against the bench (``vdta_osc:spec:startup_prediction``).
 
 Second review
 -------------
 
-A second review read the plan against the specification and found four more cases. Each held for the plan as written.
+A second review read how the design was to meet each row of the specification, with its benches and the way each figure is taken, and found four more cases. Each held for that approach as it then stood.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ A second review read the plan against the specification and found four more case
      - A slow amplitude loop passes every row, because no bench looks at the output between enable and the steady state.
      - high
      - The start-up bench takes THD and adjacent phase from 5 us after a real enable and prints nan when either misses its limit. The pending entry of the startup row carries this rule.
-     - The loop of the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) settles in about 8 us from a control 5 % off and in 30 to 60 us from rest, so the rule stays in the pending entry of the startup row, and the bench comes with step 5 (``spec:startup`` in ``signoff/pending``).
+     - The loop of the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``) settled in about 8 us from a control 5 % off (a run not kept) and settles in 62.7 to 89.8 us from enable (``doc/loop_enable.py``), so the rule stays in the pending entry of the startup row until the start-up bench is written (``vdta_osc:spec:startup`` in ``signoff/pending``).
    * - 2
      - Signal current in a shared vcm turns the phase of Vo4 and feeds back into gm2. With R2 and R3 on vcm1, the delay bench on the schematic at tt gave 420,000 ppm of vcm1 per volt at node 4, and a transient at 5.1 MHz put two adjacent steps at 51 and 130 degrees.
      - high
@@ -156,7 +156,7 @@ A second review read the plan against the specification and found four more case
      - A femtofarad of coupling from node 2 into node 1 caps f0. At the slow corner 0.36 fF alone brings the ceiling down to 8 MHz.
      - high
      - Still open and listed. The first cut buffers the gm1 inputs and raises C1 to 6 pF, and the layout keeps the node 2 nets away from the node 1 nets. After extraction 0.73 fF remains, against 0.36 fF at the slow corner, and f0_high misses at 7.22 MHz.
-     - ``sizing/coupling.py`` measures the extracted coupling. Covered by ``tests/test_firstcut.py::test_c12_ceiling_matches_second_review``, ``tests/test_coupling.py::test_budget_edges`` and ``test_layout_within_c12_budget``, which holds it to the budget as the listed miss ``miss:c12_layout``. ``doc/tuning.md`` traces the shortfall, and step 6, the sizer, closes f0_high with the coupling and delay terms.
+     - ``sizing/coupling.py`` measures the extracted coupling. Covered by ``tests/test_firstcut.py::test_c12_ceiling_matches_second_review``, ``tests/test_coupling.py::test_budget_edges`` and ``test_layout_within_c12_budget``, which holds it to the budget as the listed miss ``miss:c12_layout``. ``doc/tuning.md`` traces the shortfall, and the sizer with the lead, not written yet, is to close f0_high with the coupling and delay terms together (R29, ``sizing:sizer``).
    * - 4
      - The active supply figure may leave out the current through iref and itune.
      - high
@@ -166,7 +166,7 @@ A second review read the plan against the specification and found four more case
 gm/ID tables
 ------------
 
-These cases were found while the tables of step 2 were built and checked, by the interpolation study doc/gmid_accuracy.py and by reading the tests.
+These cases were found while the gm/ID tables were built and checked, by the interpolation study doc/gmid_accuracy.py and by reading the tests.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ These cases were found while the tables of step 2 were built and checked, by the
 Predictor
 ---------
 
-These cases were found while the equation (5) predictor of step 3 was built and held against the tune bench, the Verilog-A model and the formulas.
+These cases were found while the equation (5) predictor was built and held against the tune bench, the Verilog-A model and the formulas.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ These cases were found while the equation (5) predictor of step 3 was built and 
    * - P4
      - The first-harmonic describing function of a hard-limiting, asymmetric gm1 misses the settled Vo2 amplitude by up to 14.4 % (fast, 0 C). A copy with a symmetric characteristic is missed by 13 % the other way. A replay of the settled transient traced it to gm1's phase: while the v- side carries the tail, the tail node follows node 2 and its charging current reaches node 1 (Im Y12 / w of +22 to +28 fF there, against -0.17 fF where the steered copy reads C12), together with the harmonics of the asymmetric square wave.
      - medium
-     - Not fixed. A harmonic balance with gm1 as its characteristic plus the measured C(u) met the low end within 3 % but missed the top of the range by 21 %, where the tail node slews, so it was not adopted. The next step replaces the limiting pair by a linear gm1 under an amplitude loop. The row tune_amplitude_prediction is printed as a stretch row, because the locked pending list admits no new row.
+     - Not fixed. A harmonic balance with gm1 as its characteristic plus the measured C(u) met the low end within 3 % but missed the top of the range by 21 %, where the tail node slews, so it was not adopted. The candidate ``design/vdta_osc_loop.spice`` replaces the limiting pair by a linear gm1 under an amplitude loop. The row tune_amplitude_prediction binds at the specification's 10 % and is listed in ``signoff/pending`` with its worst figure and this cause.
      - The row tune_amplitude_prediction in every signoff run, ``doc/predictor_coupling.py``, and ``doc/predictor.md``, the amplitude of a limiting gm1.
    * - P5
      - A netlist whose nodes sit near a rail gives a one-sided DC sweep, and the slope at the operating point was then read from the end of the sweep. The first behavioural view, with every node at 0 V, read gm1 5 % low with no error.
@@ -281,15 +281,165 @@ These cases were found while the candidate with the linear gm1 and the amplitude
    * - L4
      - Under mismatch the z imbalance moves node 2's DC level by up to 150 mV, which a detector referred to vcm1 reads as amplitude. 20 of 30 samples at tt did not settle from the typical state.
      - high
-     - Not fixed. A peak-to-valley detector removed the DC level but doubled the loop's gain, and with the gain halved the samples still did not settle and reached 4.5 degrees. A servo of node 2's DC level (R20) and larger fold mirrors come with step 5.
-     - ``spec:phase`` in ``signoff/pending``, with the steady bench's samples.
+     - Not fixed. A peak-to-valley detector removed the DC level but doubled the loop's gain, and with the gain halved the samples still did not settle and reached 4.5 degrees. A detector against node 2's own mean (R26, R31), a servo of node 2's DC level in the hold (R20) and larger fold mirrors are to close it, none built yet.
+     - ``vdta_osc:spec:phase`` in ``signoff/pending``, with the steady bench's samples.
    * - L5
-     - From rest the loop needs 30 to 60 us, and at slow with 0.2 uA it kept squegging, so a tune bench that starts from enable prints nan and fails rows that the first cut meets.
+     - From enable with every node at rest the loop needs 62.7 to 89.8 us to settle within 2 % at 4 MHz and 119.6 us at slow and 0.2 uA (``doc/loop_enable.py``), so a tune bench that starts from enable prints nan and fails rows that the first cut meets.
      - high
-     - The steady bench starts from the predicted state, and the tune bench has to as well once the candidate is the cell. The start-up from a preset comes with step 5.
-     - ``doc/amplitude-loop.md``, settling and the start-up budget.
+     - The steady bench starts from the predicted state, and the tune bench has to as well once the candidate is the cell. The start-up from a preset comes with the start-up bench, not written yet (``vdta_osc:spec:startup``).
+     - ``doc/loop_enable.py`` with ``tests/test_loop_enable.py``, and ``doc/amplitude-loop.md``, settling and the start-up budget.
    * - L6
      - predict on the extracted candidate takes 7 min 55 s per itune and was 9 % low in f0 at tt and 3.17 uA, with the control 0.3 V low. At 12 uA its model oscillates for any gm1, because the extracted coupling supplies the loss.
      - high
      - Not fixed. The candidate stays off the signoff run until predict's loop state is several times cheaper and holds the tune prediction row after extraction. Where the model oscillates for any gm1, predict now takes f0 from the root at the floor and the detector's target as the amplitude.
      - ``doc/amplitude-loop.md``, status, and ``doc/budget.md``, steady bench.
+
+Review of the loop candidate
+----------------------------
+
+A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own decks and post-processing, and solved a linear model of the loop with its poles and C12, which an ngspice run of the same model checked (Design review of the architecture, measurements at the review of the loop candidate). R28 to R32 come from a reading of the revised approach to excess phase, the detector's reference and the budgets, with short calculations on the linear loop model, the gm/ID tables and the kit's resistor and capacitor models (same document, review of the excess-phase revision). The candidate has no lead for the loop delay yet, the sizer is not written, its detector is still referred to vcm1, and no tune run has the candidate as the cell, so most of these rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R23
+     - Without a lead, the delays of gm1 and gm2 hold f0 below 1 / (2 pi sqrt(R1 C1 (tau1 + tau2))) whatever gm2 is, 4.15 MHz at the slow corner with tau1 = 0.5 ns and tau2 = 0.6 ns. The candidate's transients at itune = 12 uA gave 4.62 MHz at tt, 4.59 MHz at slow and 85 C and 5.34 MHz at fast, against the specification's 8 MHz.
+     - high
+     - Not fixed yet. The 40 fF across the candidate's dividers only cancel the dividers' own lag. A lead of tau_z = tau1 + tau2 in gm1's input path, where it leaves the phases alone, comes with the sizer, which sizes it from the delays that predict measures.
+     - The tune bench at both ends of the range at every corner and temperature, on the schematic and then after extraction, once the candidate has its lead (``vdta_osc:spec:f0_high`` and ``sizing:sizer`` in ``signoff/pending``).
+   * - R24
+     - tau2 falls as the gm2 bias rises. With tau2 proportional to 1 / sqrt(gm2 bias) and a lead fixed at its 4 MHz value of 1.1 ns, the settled gm1 R1 is 0.90, 1.00, 1.27 and 1.70 at 2, 4, 6 and 8 MHz, and near 420 uS of gm2 the loop has no solution. Sized for tau1 + tau2 at 8 MHz at slow (0.77 ns), the lead keeps it within 0.76 to 0.83.
+     - high
+     - Not fixed yet, because the candidate has no lead. The sizer is to take the lead at the top of the range at the slow corner and check the settled gm1 R1 over the whole itune range at every corner against the loop's floor and ceiling. R28 replaces the fixed lead by one that tracks the delays.
+     - predict at both ends of the range at every corner, with the settled control inside the loop's range, as part of the sizer (``sizing:sizer``). predict already prints the control at both ends, and on the candidate without a lead the loop reaches its floor at 12 uA at tt and fast (``doc/amplitude-loop.md``, range over itune).
+   * - R25
+     - With the delays cancelled, 8 MHz at slow allows a net C12 of at most 0.33 fF. The candidate's extraction put 2.80 fF between node 2 and node 1 nets, and the first cut's 0.73 fF, so neither reaches the top of the range with any lead.
+     - high
+     - Not fixed yet. The fix first proposed, a cross-coupled dummy for the gate-drain charge of gm1's node 2 device, cannot work (R30). Node 2 nets are to be kept from node 1 nets in the layout and the node 2 device's charge kept from z as in R30.
+     - ``tests/test_coupling.py::test_layout_within_c12_budget`` holds the extracted first cut to 0.36 fF, the budget of C12 alone at slow, and fails as the listed miss ``miss:c12_layout``. The joint budget with the residual delay (R29) comes with the sizer (``sizing:sizer``).
+   * - R26
+     - In the 30 mismatch samples at tt the z imbalance moved node 2 by up to 150 mV at the settled gm1 of about 2 uS. The detector, referred to vcm1, took the shift for amplitude, and 20 samples did not settle within the run (case L4).
+     - high
+     - Not fixed yet. The peak is to be taken against node 2's own mean, held as R31 describes, when the candidate becomes the cell that signoff judges. The lead raises the settled gm1 towards 0.8 / R1, which shrinks the shift, and comes with the sizer.
+     - ``signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -D variant=_loop`` runs the steady bench and its 30 mismatch samples on the candidate. The row stays listed as ``vdta_osc:spec:phase`` in ``signoff/pending``.
+   * - R27
+     - Without the lead, f0 moves as itune to the power 0.12 near 4 MHz. predict's f0 at tt was 4 % low, which put itune at 3.17 uA, where the candidate runs at 4.18 MHz, while 4 MHz needs about 2.26 uA. One correction probe on a square-root law overshoots again.
+     - medium
+     - Not fixed yet. The lead, which restores f0 near the square root of itune, comes with the sizer (``sizing:sizer``). The steady bench's probe already takes the slope between predict's two itune points rather than a square-root law, and the bench prints the f0 and itune it ran at (f0_mhz, itune_ua).
+     - ``doc/loop_corners.py`` runs the candidate at 4 MHz at tt, slow and fast from predict's state, with one correction run on the predicted slope as the steady bench's probe does. The correction lands at 4.015 MHz (2.33 uA) at tt and 4.009 MHz at slow, but at 3.940 MHz at fast, 1.5 % off, so one probe does not hold 1 % there without the lead. ``tests/test_steady.py::test_one_probe_beyond_one_percent`` and ``test_never_a_second_probe`` check the probe. The steady bench within 1 % of 4 MHz at every corner after its probe is to be shown once the candidate has its lead.
+   * - R28
+     - The transconductor delays follow temperature (gm over Cgg is 13 to 26 % higher at 0 C than at 85 C, and within 3 % between ss and ff at 85 C), while a lead of rppd and cmim follows the passive corner (0.81 to 1.20) and hardly the temperature. A lead of 1.1 ns sized at slow and 85 C leaves +0.36 ns at fast and 85 C, where the top of the range falls to 6.3 to 7.1 MHz, and -0.18 ns at slow and 0 C, where the loop would need gm1 R1 of 5 to 6.5.
+     - high
+     - Not fixed yet. The lead is to be a device time constant that tracks the delays (a capacitor over 1 / gm of a replica biased from the same mirrors), or a second slow loop is to trim it until the settled gm1 equals a replica of 1 / R1. The residual is then checked at the six corner and temperature points over the whole itune range, at the settled control. This comes with the sizer and the lead.
+     - The tune bench at every corner at 0 and 85 C on the candidate with its lead (``vdta_osc:spec:f0_high`` and ``sizing:sizer`` in ``signoff/pending``).
+   * - R29
+     - At slow, a residual delay of 0.1 ns and a net C12 of 0.3 fF, each inside its own budget, reach only 6.4 MHz at 1.2 times the ideal gm2, and 6.7 MHz for any gm2.
+     - high
+     - Not fixed yet. The delay and the coupling get one pair of limits from the real-part balance at slow and 8 MHz with the gm2 that the supply allows (about 0.03 ns with 0.2 fF at 1.5 times the ideal gm2), and the sizer is to check them together.
+     - A test of the sizer that refuses a pair just outside the balance and takes one just inside, with the sizer (``sizing:sizer``). ``tests/test_coupling.py::test_budget_edges`` holds only the budget of C12 alone.
+   * - R30
+     - In the candidate the node 2 devices of gm1 (2 x 4 um) drain into the z fold, and their gate-drain charge of about 1.3 fF gives 0.43 fF of equivalent C12 through the 1/3 divider. A dummy on the other input carries V1, about 1/35 of V2 and in quadrature, so it cancels almost nothing. Steering the pair off to read C12 also removes the tail's common-mode current.
+     - high
+     - Not fixed yet. z is to be taken from the node 1 device's drain where the signs allow, or the node 2 device's charge cancelled through a cmim from a node that carries -V2, with the rest counted in the sizer. predict already reads the candidate's coupling from a copy held at the other end of the control range, in place of a copy with node 2 steered off (``doc/amplitude-loop.md``, predictor).
+     - predict's C12 on the schematic against an AC run of the pair alone, which comes with the sizer and the lead (``sizing:sizer``).
+   * - R31
+     - With node 2 held at DC + A before release, a low-pass mean settles to the peak and the detector reads zero at release, so the integral path drives gm1 up for several time constants. In the steady bench, .ic without uic holds node 2 at DC + A while the initial point is solved, and mismatch samples started from the typical state still begin up to 60 mV from their own DC level, 22 % of the amplitude.
+     - high
+     - Not fixed yet. The mean is to track node 2 only during the servo phase of the hold, be frozen before the charge step and be released with the loop. The steady bench is to start node 2 and the mean from each sample's own DC point, taken with the loop held. Today its samples reuse the typical state.
+     - The steady bench's 30 samples (``vdta_osc:spec:phase``), then the start-up bench, not written yet (``vdta_osc:spec:startup``).
+   * - R32
+     - At the top of the range f0 moves 10 % for every 0.04 to 0.05 ns of residual delay, and gm1's delay and the lead move with the loop's control (the fold currents follow it, and the pair's gate capacitance shifts the divider lead by 0.03 to 0.05 ns). Ports measured once at a first control of 1 V, against a settled 0.7 V, miss by about 0.1 ns, or 20 % in f0.
+     - high
+     - Partly built. predict measures the ports again at each control of its secant, so the settled model uses ports taken at the solved control (``doc/amplitude-loop.md``, predictor). The cost is not within budget yet, because one itune on the extracted candidate takes 7 min 55 s (case L6).
+     - predict at the top of the range against the tune bench at every corner and temperature, once the candidate is the cell. On the first cut the row tune_prediction makes this comparison in every signoff run.
+
+Review of commit 32f21e9
+------------------------
+
+A review of commit 32f21e9 tried the project as a new user would, and drew 40 mutants with seed 2612251 over ``sizing/waveform.py``, ``benches/steady.py``, ``benches/tune_post.py`` and predict's root-picking helpers. Of these, 28 were killed and 6 were equivalent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - The README called the first cut the signed-off cell.
+     - low
+     - Fixed. The README calls it the cell that signoff judges, with its open rows in ``signoff/pending``.
+     - Reading the README (the oscillator).
+   * - U2
+     - predict on the behavioural view stops with "Unknown model type zc_vdta" unless it is given ``--osdi build/osdi/zc_vdta.osdi``, and the README did not show the flag.
+     - low
+     - Fixed. The README's example on the behavioural view carries the flag.
+     - ``tests/test_command_line.py::test_behavioural_view_prints_every_column`` runs the README's example, and ``test_behavioural_view_without_its_model_fails`` the same without the flag.
+   * - U3
+     - ``signoff sim`` takes every core unless it is given ``-j N``, and the README did not say so.
+     - low
+     - Fixed. The README says so beside its example, which runs the steady bench on the candidate with ``-j 2 -D variant=_loop``.
+     - Reading the README (building and testing).
+   * - U4
+     - The machine tools that ``make`` needs were not named, and CI did not check for them.
+     - low
+     - Fixed. The README has a table of ngspice, klayout, openvaf, python3 with venv and signoff, and ``.ci/run`` stops with one line naming a missing one.
+     - ``tests/test_ci_tools.py::test_missing_tool_is_named`` for each tool and ``test_python_without_venv``.
+   * - U5
+     - ``python -m sizing --help`` exited with status 2.
+     - low
+     - Fixed. It prints the steps and exits with 0. A length off the gm/ID grid now names its unit in the error.
+     - ``tests/test_command_line.py::test_help_lists_every_step`` and ``tests/test_gmid.py::test_length_off_the_grid_names_its_unit``.
+   * - U6
+     - predict's CSV left vo1_dc_v to vo4_dc_v at nan on the first cut.
+     - medium
+     - Fixed. The four levels are printed for every cell, and ``doc/predictor.md`` lists every column. For a cell without the loop, Vo2's level is the operating point's plus the describing function's DC shift, and the tune bench now prints the cycle-averaged Vo2 of each end beside predict's level.
+     - ``tests/test_command_line.py::test_behavioural_view_prints_every_column`` checks every column on the behavioural view. ``tests/test_benches.py::test_vo2_level_against_tune_transient`` is the second simulation, on the first cut's schematic at tt: the transient's Vo2 sits 135 and 125 mV above the operating point at the two ends, predict's level 113 and 106 mV, and the test holds the difference within 30 % of the shift.
+   * - U7
+     - The design notes and this table referred to work by the step numbers of a document outside the repository, and gave figures without a command to repeat them.
+     - medium
+     - Reworded. An open item names the part, not built yet, that will cover it. Figures of the loop candidate come from ``doc/loop_corners.py`` or ``doc/loop_enable.py``, and the others are marked as from runs not kept.
+     - Reading the notes.
+   * - U8
+     - The candidate's note gave 4 MHz at itune 3.17 uA at tt, where a rerun found 4.18 MHz, and 30 to 60 us of settling from enable, where the review's runs found about 67, 94 and 63 us at tt, slow and fast.
+     - medium
+     - Corrected from runs of ``doc/loop_corners.py`` and ``doc/loop_enable.py``. The latter gives 64.0, 89.8 and 62.7 us to settle within 2 % at tt, slow and fast, at itune 3.17, 7.36 and 1.55 uA.
+     - ``doc/loop_corners.py``, and ``doc/loop_enable.py`` with ``tests/test_loop_enable.py`` for its settling measurement.
+   * - U9
+     - ``benches/steady.py`` had never been run as a script, so a mutant that broke its import of sizing survived. A bench that cannot start prints nothing for its rows, which shows only at signoff time.
+     - high
+     - Fixed with a test that runs the script. A missing SIGNOFF_* variable, which ended in a traceback, now gives "steady: NAME is not set".
+     - ``tests/test_steady_script.py`` runs the bench as signoff does, on a fake run folder with a fake ngspice (``test_settled_waveform_prints_every_figure``). A missing or garbled waveform and a missing or garbled run variable each fail with a one-line reason and a non-zero exit (``test_missing_waveform_fails``, ``test_garbled_waveform_fails``, ``test_missing_run_variable_fails`` and ``test_garbled_run_variable_fails``).
+   * - U10
+     - settle accepted an expected amplitude of nan, so a dead line of 1 mV passed the guard.
+     - high
+     - Fixed. An expected amplitude that is zero, negative, nan or infinite is refused.
+     - ``tests/test_waveform.py::test_expected_amplitude_must_be_positive``.
+   * - U11
+     - No test took a Fourier window of one cycle.
+     - low
+     - Fixed with two tests.
+     - ``tests/test_waveform.py::test_one_cycle_window`` (accepted, with exact harmonics) and ``test_window_far_under_one_cycle`` (refused).
+   * - U12
+     - The flat-top check passed a mutant that looks at the first cycle only.
+     - high
+     - Fixed. The check takes every cycle of the guard's ten, and two waves clipped away from the first cycle now test it.
+     - ``tests/test_waveform.py::test_clipped_in_the_middle`` (``tests/cases/clipped_middle.txt``, two cycles in the middle of the window clipped at the same amplitude) and ``test_one_clipped_cycle_either_side_of_the_crest_limit`` (one cycle whose rms is 0.749 of its half peak-to-peak passes and one of 0.753 fails, against 0.75), both from ``tests/cases/make_waveforms.py``.
+   * - U13
+     - tune_amplitude_prediction had been made a stretch row.
+     - medium
+     - Fixed. It binds again at the specification's 10 % and is listed in ``signoff/pending`` with its worst figure, 14.4 % at fast and 0 C, and its cause, the first-harmonic describing function of the first cut's hard-limiting pair (case P4).
+     - The row tune_amplitude_prediction in every signoff run, and ``vdta_osc:spec:tune_amplitude_prediction`` in ``signoff/pending``.
+   * - U14
+     - The pending reason of f0_prediction said that the tool does not predict f0.
+     - low
+     - Fixed. It says that the row's figure comes from the start-up bench, not written yet, and gives the tune rows' worst f0 error, 6.6 % at fast and 0 C.
+     - ``vdta_osc:spec:f0_prediction`` in ``signoff/pending``.

@@ -49,6 +49,7 @@ def gain_range(netlist, point, itune, iref, folder):
 
 
 def transient(template, point, folder, netlist, start):
+    folder.mkdir(parents=True, exist_ok=True)
     text = bench.deck(template, header(point, folder), netlist.resolve(), start)
     path = bench.simulate(text, folder, "steady.sp", "steady.txt")
     time, vectors = waveform.read_wrdata(path, NAMES)

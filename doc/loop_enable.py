@@ -1,7 +1,9 @@
 """Settling of the amplitude loop from enable, for doc/amplitude-loop.md: every node at 0 V (uic, as in the tune
 bench), en released at 1 us.
 
-    build/venv/bin/python doc/loop_enable.py [CORNER ...]
+    build/venv/bin/python doc/loop_enable.py [CORNER[=ITUNE] ...]
+
+Without an itune, a corner runs at the itune of the corner table in doc/amplitude-loop.md.
 """
 
 import math
@@ -14,11 +16,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sizing import bench, kit, predict, waveform  # noqa: E402
+from sizing import bench, kit, operating, predict, waveform  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_enable")
-# itune of the corner table in doc/amplitude-loop.md
+# first-run itune of the corner table in doc/amplitude-loop.md
 ITUNE = {"tt": 3.17e-6, "slow": 7.36e-6, "fast": 1.55e-6}
 ENABLE = 1e-6
 STOP = 200e-6
@@ -79,21 +81,23 @@ def settling(time, value, enable=ENABLE, band=BAND):
     return settled - enable, final
 
 
-def run(corner):
+def run(case):
+    corner, _, given = case.partition("=")
+    itune = operating.number(given) if given else ITUNE[corner]
     point = predict.corner(corner)
-    folder = FOLDER / corner
+    folder = FOLDER / case.replace("=", "_")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
     header.write_text(kit.header(point.process, point.temp, point.res, point.cap) + f".param vdd={point.vdd:g}\n")
-    text = DECK.format(enable=ENABLE, header=header.resolve(), netlist=NETLIST, root=ROOT, itune=ITUNE[corner], stop=STOP)
+    text = DECK.format(enable=ENABLE, header=header.resolve(), netlist=NETLIST, root=ROOT, itune=itune, stop=STOP)
     path = bench.simulate(text, folder, "enable.sp", "enable.txt")
     time, vectors = waveform.read_wrdata(path, ["vo2", "vctl"])
     try:
         took, amplitude = settling(time, vectors["vo2"])
     except waveform.NotOscillating as reason:
-        return f"| {corner} | {1e6 * ITUNE[corner]:.3g} | not settled: {reason} | | |"
+        return f"| {corner} | {1e6 * itune:.3g} | not settled: {reason} | | |"
     late = time >= time[-1] - 10e-6
-    return (f"| {corner} | {1e6 * ITUNE[corner]:.3g} | {1e6 * took:.1f} | {amplitude:.3f} "
+    return (f"| {corner} | {1e6 * itune:.3g} | {1e6 * took:.1f} | {amplitude:.3f} "
             f"| {float(np.mean(vectors['vctl'][late])):.3f} |")
 
 

@@ -1,9 +1,10 @@
 """Hand calculation of the first cut of vdta_osc.
 
-The formulas are those of the architecture's sizing table: k = w C1 R1, the
-phase terms, the delay-limited f0 and the branch currents. Device figures that
-a designer reads off the kit (gm at the bias point, capacitances) are inputs
-below and name where they came from in doc/first-cut.md.
+The formulas are the first-order sizing relations of the oscillator:
+k = w C1 R1, the phase terms, the delay-limited f0 and the branch currents.
+Device figures that a designer reads off the kit (gm at the bias point,
+capacitances) are inputs below and name where they came from in
+doc/first-cut.md.
 """
 
 import cmath

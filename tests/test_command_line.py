@@ -36,3 +36,25 @@ def test_step_help_exits_cleanly():
     done = sizing("predict", "--help")
     assert done.returncode == 0, done.stderr
     assert "--itune" in done.stdout
+
+
+def predict_model(*extra):
+    return sizing("predict", "veriloga/vdta_osc_model.spice", "--corner", "tt", "--itune", "3u", *extra)
+
+
+def test_behavioural_view_prints_every_column(tmp_path):
+    done = predict_model("--osdi", "build/osdi/zc_vdta.osdi", "--folder", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    header, row = done.stdout.splitlines()
+    values = dict(zip(header.split(","), (float(field) for field in row.split(","))))
+    assert list(values) == list(command.predict.COLUMNS)
+    # every output's DC level, and no loop
+    assert all(1.0 < values[f"vo{index}_dc_v"] < 2.3 for index in range(1, 5))
+    assert values["control_v"] != values["control_v"] and values["peak_v"] != values["peak_v"]
+
+
+def test_behavioural_view_without_its_model_fails(tmp_path):
+    done = predict_model("--folder", str(tmp_path))
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "unknown model type zc_vdta" in done.stderr.lower()

@@ -32,6 +32,13 @@ def test_idd_max_takes_the_larger_end(tmp_path, low_vdd, high_vdd):
     assert values["f_high_mhz"] == pytest.approx(9.0, rel=1e-3)
     larger = max(low_vdd + 6e-6, high_vdd + 17e-6)
     assert values["idd_max_ua"] == pytest.approx(larger * 1e6, rel=1e-3)
+    assert values["vo2_dc_low_v"] == pytest.approx(1.65, abs=1e-4)
+    assert values["vo2_dc_high_v"] == pytest.approx(1.65, abs=1e-4)
+
+
+def test_predicted_levels_of_each_end():
+    compared = tune_post.compare(MEASURED, [End(1.5e6, 0.45, 1.81), End(8e6, 0.5, 1.79)])
+    assert (compared["vo2_dc_low_predicted_v"], compared["vo2_dc_high_predicted_v"]) == (1.81, 1.79)
 
 
 def test_dead_end_gives_nan(tmp_path, capsys, monkeypatch):
@@ -67,9 +74,10 @@ def test_operating_values_missing(tmp_path):
 # prediction figures
 
 class End:
-    def __init__(self, f0, amplitude):
+    def __init__(self, f0, amplitude, level=1.8):
         self.f0 = f0
         self.amplitude = amplitude
+        self.levels = {"vo2": level}
 
 
 MEASURED = {"f_low_mhz": 1.5, "f_high_mhz": 8.0, "vo2_low_v": 0.45, "vo2_high_v": 0.5}

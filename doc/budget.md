@@ -14,23 +14,23 @@ Measured wall times. The last four rows are from .ci/run on clean clones after t
 | .ci/run on a clean clone, all of the above and the installs | 1 | 659 s on 8 cores |
 | .ci/run on a clean clone held to 2 cores (`taskset -c 0,1`): tables 247 s, pytest 106 s, spec check 923 s | 1 | 1303 s on 2 cores |
 
-Both .ci/run figures are from clean clones of main with an empty HOME, during step 2. On 2 cores CI takes 22 of the 60 minutes that the architecture allows, and the spec check with its nine extracted tune runs is most of it. The tune bench simulates 40 us at the low end with a 2 ns step and 15 us at the top with a 1 ns step. The low end needs the long run because nt charges slowly at 0.2 uA and the start-up overshoot lasts about 15 us.
+Both .ci/run figures are from clean clones of main with an empty HOME. The 8-core run was made on 6dd110d and recorded in f1ee438, and the 2-core run was recorded in 65683a5. On 2 cores .ci/run takes 22 of the 60 minutes of CI, and the spec check with its nine extracted tune runs is most of it. The tune bench simulates 40 us at the low end with a 2 ns step and 15 us at the top with a 1 ns step. The low end needs the long run because nt charges slowly at 0.2 uA and the start-up overshoot lasts about 15 us.
 
 ## gm/ID tables
 
-`make` builds the thirty tables with one ngspice run each, as many at a time as there are cores (doc/gmid.md). Both figures are runs of `python -m sizing tables` during step 2, the first held to two cores with `taskset -c 0,1`.
+`make` builds the thirty tables with one ngspice run each, as many at a time as there are cores (doc/gmid.md). Both figures are runs of `python -m sizing tables` on commit 6dd110d, the first held to two cores with `taskset -c 0,1`.
 
 | Build | Jobs | Wall time | Per table |
 |---|---|---|---|
 | 2 cores | 2 | 253 s | 15 to 21 s |
 | 8 cores | 8 | 105 s | 17 to 31 s |
 
-The tables take 567 MB on disk. Sweeping eight VSB values rather than the four that the tables need at least doubles the sweeps, and the eight were kept because the followers and the gm2 pair sit at VSB of 0.6 to 1.65 V. At 2 cores the build stays under the 5 minutes set for it, so no axis was coarsened.
+The tables take 567 MB on disk. Sweeping eight VSB values rather than the four that the tables need at least doubles the sweeps, and the eight were kept because the followers and the gm2 pair sit at VSB of 0.6 to 1.65 V. At 2 cores the build takes about 4 minutes of the 60 minutes of CI, so no axis was coarsened.
 
 
 ## Predictor
 
-The tune bench's post runs predict at both ends of the itune range on the netlist of its own run, and the tune prediction rows add the runs at 27 C, so the spec check now makes twelve extracted tune runs. Figures from `signoff run signoff/vdta_osc.toml` on 8 cores during step 3, and from one predict started alone on the same machine.
+The tune bench's post runs predict at both ends of the itune range on the netlist of its own run, and the tune prediction rows add the runs at 27 C, so the spec check now makes twelve extracted tune runs. Figures from `signoff run signoff/vdta_osc.toml` on 8 cores on the commit that added them (94fd9e9), and from one predict started alone on the same machine.
 
 | Step | Runs | Wall time |
 |---|---|---|
@@ -38,13 +38,13 @@ The tune bench's post runs predict at both ends of the itune range on the netlis
 | predict in the tune post, two itune values, extracted netlist | 12 | 42 s each |
 | spec check with twelve tune runs and their posts, on 8 cores | 1 | 495 s |
 | faults check, the flipped oscillation condition in a copy | 1 | 21 s |
-| .ci/run on a clean clone of step 3's first commit, 8 cores, with a study sharing the machine | 1 | 755 s |
+| .ci/run on a clean clone of 94fd9e9, 8 cores, with a study sharing the machine | 1 | 755 s |
 | .ci/run on a clean clone at f76af68 held to 2 cores (`taskset -c 0,1`): tables 237 s, pytest 130 s, spec check 1407 s | 1 | 1812 s |
 
 On 2 cores CI now takes 30 of the 60 minutes. The twelve tune runs and their predict posts are the spec check's 1407 s, and DRC, which starts beside them, took 180 s instead of 9.
 
 ## Steady bench
 
-The steady bench runs at each corner and in the 30 samples at tt, 33 runs in each signoff run. On the first cut each run finds no amplitude loop in its netlist and prints nan at once, so the bench adds about a second of work to the spec check. .ci/run on a clean clone at the commit that added it (8 cores, empty HOME) took 792 s, with the spec check at 552 s. It was not run on 2 cores in this step.
+The steady bench runs at each corner and in the 30 samples at tt, 33 runs in each signoff run. On the first cut each run finds no amplitude loop in its netlist and prints nan at once, so the bench adds about a second of work to the spec check. .ci/run on a clean clone of 0c6d559, the commit that added it (8 cores, empty HOME), took 792 s, with the spec check at 552 s. That commit was not run on 2 cores.
 
 On the loop candidate (doc/amplitude-loop.md) each run starts with predict, which takes about 50 s for one itune on the schematic and 7 min 55 s on the extracted netlist (tt, 0 C, 0.15 uA, one thread on an otherwise idle machine). The steady bench needs two or three itune values at each corner and the samples reuse the typical one, and the tune bench two in each of its twelve runs, so the candidate's signoff run would spend about 4 hours of one core in predict alone. predict's loop state has to become several times cheaper before the candidate can be the cell within the 60 minutes of CI.

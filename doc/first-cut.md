@@ -10,7 +10,7 @@ gm1 is a PMOS pair in weak inversion with a 3 uA tail, each side two 3 um / 0.5 
 
 Both pairs take their gates through 4 uA NMOS source followers, bp from node 1 and bm from node 2. Without them, the common source of each pair follows node 2 whenever the v- side conducts, and the Cgs of the v+ side couples node 2 into node 1. That is a capacitance C12 from node 2 to node 1, and the loop multiplies it by k. A phasor split of the node 1 currents in a schematic transient at itune = 0.4 uA (with the earlier C1 of 2 pF) found that the gm1 output supplied 1.28 uS of the 1.83 uS that R1 took, the rest coming from that Cgs. With the followers the split was 1.66 uS of 1.84 uS, and the remaining 0.11 uS came from the gm2 input. The followers shift the pair down by one Vgs, so the fold cascodes take their gate from their own tap (vbf, 0.4 vdd) and the pair keeps 0.5 V of Vds.
 
-C1 is 6 pF and R1 184 kOhm, three times the C1 of the plan at the same R1 C1. The ceiling that C12 puts on f0 grows as sqrt(C1 / C12), and the larger gm1 currents make the fold 10 times faster. A schematic run at tt with itune = 12 uA and C12 added on purpose gave 9.25, 8.54 and 7.27 MHz for 0, 1 and 3 fF, and 10.01 MHz for -1 fF, so every femtofarad of layout coupling from node 2 into node 1 costs about 0.7 MHz at the top of the range.
+C1 is 6 pF and R1 184 kOhm. The hand calculation gave 2 pF and 555 kOhm, and C1 was tripled with R1 cut to a third, so R1 C1 and k are unchanged. At a fixed R1 C1 the ceiling that C12 puts on f0 grows as sqrt(C1 / C12), and the larger gm1 currents make the fold 10 times faster. A schematic run at tt with itune = 12 uA and C12 added on purpose gave 9.25, 8.54 and 7.27 MHz for 0, 1 and 3 fF, and 10.01 MHz for -1 fF, so every femtofarad of layout coupling from node 2 into node 1 costs about 0.7 MHz at the top of the range.
 
 ### gm2
 
@@ -110,7 +110,7 @@ With gm1 limiting hard at +-1.5 uA, the fundamental of the z current is 4 / pi x
 | Vo4 | Vo2 (R2 + 8.7 kOhm) / R1 | 24.2 mV |
 | Vo3 | gm2 (R3 + 4.5 kOhm) Vo1 | 10.7 mV |
 
-The schematic transient at 5.6 MHz gave 7.3, 320, 13.7 and 20.5 mV for Vo1 to Vo4. The outputs differ widely in amplitude, as the architecture expects, and the 300 mV stretch row for Vo1 is out of reach with k near 28.
+The schematic transient at 5.6 MHz gave 7.3, 320, 13.7 and 20.5 mV for Vo1 to Vo4. The outputs differ widely in amplitude, because Vo1 is Vo2 / k and R2 is kept small against R1 to hold the phase of node 3. The 300 mV stretch row for Vo1 is out of reach with k near 28, since Vo2 would have to be k times 300 mV, far beyond the 3.3 V supply.
 
 ### Operating point and headroom
 
@@ -147,7 +147,7 @@ The delay bench holds every output at vdd / 2 and takes the phase of each transc
 | tau2 at 8 MHz, itune 12 uA (ps) | 322 | 322 | 325 | 410 | 406 | 427 |
 | R_vx at 4 MHz (MOhm) | 4.9 | 6.2 | 4.0 | 7.5 | 9.8 | 5.7 |
 
-Both delays are well above the 50 ps of the plan. tau1 does not act as a fixed delay: on the schematic at tt it is 14 ps at 4 MHz and 299 ps at 8 MHz. An ideal v+ buffer in place of the follower removed 110 ps of 322 ps at 8 MHz (itune = 12 uA, in a run before nodes 3 and 4 were held), and the rest comes from the v- follower and the fold, which were not split further. In tau2, diagnostic runs on an earlier version (1.1 ns at tt) traced about 0.5 ns to the ripple on vcm1, which the Cgs and Cgd of the reference-side device move by 0.3 % of Vo1 at 4 MHz, and 0.2 to 0.3 ns to the gm2 tail diode nt, which the 20 uA vcm1 follower, the 2 pF on vcm1 and the 2 pF on nt reduced.
+Both delays are well above the 50 ps in each transconductor that a first-order budget allows for 8 MHz without a lead. With a pole on each transconductor the loop settles at gm1 R1 = 1 / (1 + k w (tau1 + tau2)), so k multiplies every delay. tau1 does not act as a fixed delay: on the schematic at tt it is 14 ps at 4 MHz and 299 ps at 8 MHz. An ideal v+ buffer in place of the follower removed 110 ps of 322 ps at 8 MHz (itune = 12 uA, in a run before nodes 3 and 4 were held), and the rest comes from the v- follower and the fold, which were not split further. In tau2, diagnostic runs on an earlier version (1.1 ns at tt) traced about 0.5 ns to the ripple on vcm1, which the Cgs and Cgd of the reference-side device move by 0.3 % of Vo1 at 4 MHz, and 0.2 to 0.3 ns to the gm2 tail diode nt, which the 20 uA vcm1 follower, the 2 pF on vcm1 and the 2 pF on nt reduced.
 
 Taken as pure delays, the schematic tau1 = 369 ps and tau2 = 322 ps would cap f0 at the slow corner at 7.1 and 7.6 MHz (1 / 2 pi sqrt(R1 C1 tau) with R1 C1 = 1.34 us), yet the schematic transient reaches 9.0 MHz there. These phases do not act as pure delays in the loop. The node 2 loss leads by 1 / (w^2 C2' R_vx), which is about 330 ps at 8 MHz at the slow corner and cancels most of tau2. The sizing tool's predictor has to model the transconductor poles and the node losses together rather than as one delay.
 

@@ -28,7 +28,7 @@ Every field is per um of width, so the struct's W is 1 and FINGER_W records the 
 | STH | A^2/Hz/um | sid, the thermal noise of the drain current |
 | SFL | A^2/Hz/um | sfl, the flicker noise of the drain current at 1 Hz |
 
-The capacitance sums were chosen against the terminal currents of a 1 MHz AC run. doc/gmid_capacitance.py makes that comparison at four biases of each device at tt, and in its run during this step CGG, CGS and CGD matched to within 0.01 %, while CDD read up to 1.6 % low in saturation and 3.6 % low in triode.
+The capacitance sums were chosen against the terminal currents of a 1 MHz AC run. doc/gmid_capacitance.py makes that comparison at four biases of each device at tt, and in its run on commit 6dd110d CGG, CGS and CGD matched to within 0.01 %, while CDD read up to 1.6 % low in saturation and 3.6 % low in triode.
 
 A table is written only after its run has ended cleanly. The runner fails on a non-zero exit, on any error line in the log, or when the last sweep's marker is missing, and the reader fails on a short, garbled or misordered sweep and on a sweep whose voltages are not the table's grid. The file is written under a temporary name and renamed, and any earlier table of the same name is deleted before its run starts, so a failed run leaves no table and `make` stops with the ngspice error. tests/test_tables.py plants each of these failures with a stand-in for ngspice.
 
@@ -37,7 +37,7 @@ A table is written only after its run has ended cleanly. The runner fails on a n
 | 2 cores (`taskset -c 0,1`, `--jobs 2`) | 253 s | 15 to 21 s |
 | 8 cores (`--jobs 8`) | 105 s | 17 to 31 s |
 
-Both builds were runs of `python -m sizing tables` on this machine during this step. The thirty tables take 567 MB on disk, 18 to 20 MB each, in compressed single precision.
+Both builds were runs of `python -m sizing tables` on commit 6dd110d, on the same machine. The thirty tables take 567 MB on disk, 18 to 20 MB each, in compressed single precision.
 
 ## Reading a table
 
@@ -47,7 +47,7 @@ Both builds were runs of `python -m sizing tables` on this machine during this s
 
 ## Checks against a second simulation
 
-tests/test_tables_direct.py compares the tables with direct ngspice runs of one 5 um device. ID comes from the operating point, and gm, gds and the whole gate capacitance from the terminal currents of a 1 MHz AC run. The figures below are printed by `build/venv/bin/python -m tests.test_tables_direct`, run during this step.
+tests/test_tables_direct.py compares the tables with direct ngspice runs of one 5 um device. ID comes from the operating point, and gm, gds and the whole gate capacitance from the terminal currents of a 1 MHz AC run. The figures below were added with the tables in 6dd110d, and `build/venv/bin/python -m tests.test_tables_direct` prints them from 8c106eb on.
 
 | Check | Points | Worst difference |
 |---|---|---|
@@ -58,7 +58,7 @@ tests/test_tables_direct.py compares the tables with direct ngspice runs of one 
 
 The noise analysis also counts the thermal noise of the gate and source resistances, which sid leaves out, so the table reads a few percent low. At 2 um the extrapolated threshold of the nmos lies about 0.11 V above the model's vth, which is a difference of definition rather than of the table.
 
-doc/gmid_accuracy.py measures the interpolation between grid points at tt and 27 C. It puts one axis midway between two grid values at a time, at three inversion levels and L of 0.5 and 2 um, and gives the worst difference from a direct run. The last column is pygmid's own linear look-up of ID at the same points. Its output from this step:
+doc/gmid_accuracy.py measures the interpolation between grid points at tt and 27 C. It puts one axis midway between two grid values at a time, at three inversion levels and L of 0.5 and 2 um, and gives the worst difference from a direct run. The last column is pygmid's own linear look-up of ID at the same points. Its output on commit 6dd110d:
 
 | Device | Midway axis | Points | ID (%) | gm (%) | gds (%) | Cgg (%) | ID, pygmid alone (%) |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -77,7 +77,7 @@ In saturation, on the grid lengths and at VSB grid points, the look-up gives ID,
 
 ## The first cut's pairs
 
-tests/test_pairs.py takes the sizes and mirror ratios of design/vdta_osc.spice and the terminal voltages of the schematic's operating point with every output held at vdd/2 and itune = 3 uA, as the delay bench biases it. It finds each side's VGS from its current per um, reads gm and gmb, and forms the pair's output current per volt on one gate with the other gate and the tail at AC ground. gm1 adds the gain of the source follower in front of the pair, gm / (gm + gmb + gds + gds of its sink), 0.838 from the tables. The figures below are printed by `build/venv/bin/python -m tests.test_pairs`, and the delay bench's are from `signoff sim signoff/vdta_osc.toml delay --schematic --corner tt`, both run during this step.
+tests/test_pairs.py takes the sizes and mirror ratios of design/vdta_osc.spice and the terminal voltages of the schematic's operating point with every output held at vdd/2 and itune = 3 uA, as the delay bench biases it. It finds each side's VGS from its current per um, reads gm and gmb, and forms the pair's output current per volt on one gate with the other gate and the tail at AC ground. gm1 adds the gain of the source follower in front of the pair, gm / (gm + gmb + gds + gds of its sink), 0.838 from the tables. The figures below are printed by `build/venv/bin/python -m tests.test_pairs`, and the delay bench's are from `signoff sim signoff/vdta_osc.toml delay --schematic --corner tt`, both run on commit 6dd110d.
 
 | Figure | Tables, design currents | Tables, operating-point currents | Delay bench at 4 MHz |
 |---|---|---|---|

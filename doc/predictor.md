@@ -6,6 +6,27 @@
 
 The corner's process, supply, resistor and capacitor sections come from signoff/vdta_osc.limits.toml, and `--temp` replaces its temperature. The behavioural view also needs its compiled model, `--osdi build/osdi/zc_vdta.osdi`. Every run uses the bench's 50 fF loads, iref from design/operating.sp and one ngspice thread, and writes its decks under `--folder` (build/predict by default).
 
+## Output
+
+One CSV row for each itune, with these columns:
+
+| Column | Unit | Value |
+|---|---|---|
+| itune_ua | uA | itune |
+| f0_mhz | MHz | f0 at the settled root |
+| vo2_peak_v | V | Vo2 amplitude (peak) |
+| gm1_r1_settled | | m gm1 R1' at the settled root |
+| sigma_per_us | 1/us | growth rate of the dominant root at enable |
+| damping | | -Re s / \|s\| of that root, negative while the oscillation grows |
+| k | | w C1' R1' at f0 |
+| c12_ff, r_vx_mohm, alpha1, beta1, tau1_ps, tau2_ps, gm1_us, gm2_us, r1_kohm, c1_pf, c2_ff | fF, MOhm, ..., pF, fF | parameters of the extended equation at f0 (tau1 is negative for a lead) |
+| eq5_condition | 0 or 1 | the oscillation condition in the form of equation (5), at enable |
+| phase_vo1_deg to phase_vo4_deg | deg | phase of each output against Vo1, in (-360, 0] |
+| vo1_peak_mv, vo3_peak_mv, vo4_peak_mv | mV | amplitude (peak) of the other outputs |
+| control_v | V | settled loop control vctl, nan for a cell without the loop |
+| peak_v | V | detector level pk that the loop holds, nan without the loop |
+| vo1_dc_v to vo4_dc_v | V | DC level of each output in oscillation: the loop's settled levels, or for a cell without the loop the operating point with Vo2 moved by the describing function's DC shift |
+
 ## Measurement at the ports
 
 Each itune takes three ngspice runs. The first finds the operating point of the free cell. The other two hold the four outputs at those levels with voltage sources, so that the current each source drives in is the cell's response.
@@ -41,7 +62,7 @@ gm1 and gm2 are the DC slopes of the two characteristics at the operating point.
 | alpha1, tau1 | the rest of Y12: its magnitude over gm1, and its phase as a first-order pole |
 | beta1, tau2 | -Y21, in the same way; a coupling from node 1 into node 2 stays in them, because gm2 is a hundred times larger |
 
-Because the parameters move with frequency (the vcm1 follower and the fold show up below a few megahertz), they are taken again at each root's frequency until the frequency changes by less than 1e-7. The first cut's transconductors are not first-order: Y12's phase grows faster than linearly with frequency, so a pole fitted over a band missed the measured Y by 2 % (a scratch fit on the schematic at tt and 3 uA during this step) and was dropped for the matched one.
+Because the parameters move with frequency (the vcm1 follower and the fold show up below a few megahertz), they are taken again at each root's frequency until the frequency changes by less than 1e-7. The first cut's transconductors are not first-order: Y12's phase grows faster than linearly with frequency, so a pole fitted over a band missed the measured Y by 2 % and was dropped for the matched one. That fit, on the schematic at tt and 3 uA, was made with a scratch script that was not kept.
 
 ## Settled state and start-up
 
@@ -49,11 +70,11 @@ The settled state is where the dominant root (the upper-half-plane root of great
 
 The amplitude comes from the describing function of gm1's characteristic F. For a node 2 amplitude A, node 2's DC level shifts by delta so that F(delta + A sin) has the operating point's mean (node 1's DC level is held by gm2's balance), and N(A) is the fundamental of that current over A. Vo2's peak is the smallest A at which N(A) falls to m gm1. Vo1, Vo3 and Vo4 follow from the model at the settled root, with nodes 3 and 4 from the measured Y and the copy's terms scaled by m.
 
-The growth rate sigma and the damping are those of the dominant root at m = 1, the gm1 of enable. The settled state (m, A, f0) is kept together in one record (`Row`), which the amplitude loop of the next step joins as a further state.
+The growth rate sigma and the damping are those of the dominant root at m = 1, the gm1 of enable. The settled state (m, A, f0) is kept together in one record (`Row`), which for a cell with the amplitude loop also holds the loop's state.
 
 ## Cells with an amplitude loop
 
-A cell whose vdta_osc holds the net vctl has the loop of step 4, and predict then holds vctl with a source in every deck and finds the loop's settled state (doc/amplitude-loop.md, predictor). The amplitude is the one that the detector holds, taken from held copies with sines on node 2, and the control is where the describing-function gm1 at that amplitude equals m gm1. Its gm1 sees node 2 through a divider of one third, so node 2 0.6 V off no longer steers the pair. The fifth copy of the admittance deck therefore holds the control at the other end of its range instead, and C12 is what is left of Y12 after the part that scales with gm1's DC slope between the two copies. A lead of gm1, which the compensated divider gives, is modelled as a zero, 1 - s tau1 with tau1 negative. Where the model's parameters change so fast with frequency that the root's frequency swaps between two values, the fixed point is bracketed and solved by bisection.
+A cell whose vdta_osc holds the net vctl has the amplitude loop, and predict then holds vctl with a source in every deck and finds the loop's settled state (doc/amplitude-loop.md, predictor). The amplitude is the one that the detector holds, taken from held copies with sines on node 2, and the control is where the describing-function gm1 at that amplitude equals m gm1. Its gm1 sees node 2 through a divider of one third, so node 2 0.6 V off no longer steers the pair. The fifth copy of the admittance deck therefore holds the control at the other end of its range instead, and C12 is what is left of Y12 after the part that scales with gm1's DC slope between the two copies. A lead of gm1, which the compensated divider gives, is modelled as a zero, 1 - s tau1 with tau1 negative. Where the model's parameters change so fast with frequency that the root's frequency swaps between two values, the fixed point is bracketed and solved by bisection.
 
 ## Oscillation condition
 
@@ -61,7 +82,7 @@ A cell whose vdta_osc holds the net vctl has the loop of step 4, and predict the
 
 ## Worked example: slow, 85 C, itune = 12 uA
 
-At this point the extracted first cut reaches 7.22 MHz in the tune bench, against 8.98 MHz for the schematic, and f0_high is open. The figures below are from `build/venv/bin/python doc/predictor_example.py build/signoff/vdta_osc/spec/tune/slow/cells.spice`, run on the extracted netlist of the signoff run of this step.
+At this point the extracted first cut reaches 7.22 MHz in the tune bench, against 8.98 MHz for the schematic, and f0_high is open. The figures below are from `build/venv/bin/python doc/predictor_example.py build/signoff/vdta_osc/spec/tune/slow/cells.spice`, run on the extracted netlist of a signoff run on commit 94fd9e9.
 
 | | Schematic | Extracted |
 |---|---|---|
@@ -92,7 +113,7 @@ Taken alone, the lag that layout adds inside gm1 costs about 1.4 MHz, and the hi
 
 ## Accuracy
 
-Against the extracted tune transients, from the signoff run of this step (`signoff run signoff/vdta_osc.toml`, figures in each tune run's post.log), the larger error of the two tuning ends:
+Against the extracted tune transients of a signoff run on commit 94fd9e9 (`signoff run signoff/vdta_osc.toml`, figures in each tune run's post.log), the larger error of the two tuning ends:
 
 | Corner, temperature | f0 low (MHz), predicted / tune | f0 high | Vo2 low (V) | Vo2 high | f error | Vo2 error |
 |---|---|---|---|---|---|---|
@@ -124,9 +145,9 @@ A replay found the term. The settled node voltages of a schematic transient (tt,
 | harmonic balance, i1(u) + C(u) du/dt, 3 harmonics | 1.686, 0.368 | 9.988, 0.290 |
 | harmonic balance, i1(u) + C(u) du/dt, 5 harmonics | 1.670, 0.376 | 9.940, 0.294 |
 
-With gm1 taken as its characteristic plus the measured C(u) times the slew of node 2, the low end comes within 1 % in f0 and 3 % in amplitude, but the top of the range moves away (8 % and 21 %), where the tail node's charging current at 9 MHz is a large part of the 3.29 uA tail and no longer follows a small-signal C(u). predict therefore keeps the first-harmonic describing function, whose two errors partly cancel on the first cut. The rows are from scratch runs of this step with the scripts described above, not from committed tools, except the first two rows and `doc/predictor_coupling.py`.
+With gm1 taken as its characteristic plus the measured C(u) times the slew of node 2, the low end comes within 1 % in f0 and 3 % in amplitude, but the top of the range moves away (8 % and 21 %), where the tail node's charging current at 9 MHz is a large part of the 3.29 uA tail and no longer follows a small-signal C(u). predict therefore keeps the first-harmonic describing function, whose two errors partly cancel on the first cut. Only the first two rows and `doc/predictor_coupling.py` can be repeated from this repository. The replay and the three harmonic-balance rows came from scratch scripts that were not kept, and predict relies on none of them.
 
-The error belongs to a pair that switches its whole tail at f0 with its tail node following node 2. The next step replaces it by a linear gm1 under an amplitude loop, which keeps the pair in its linear range, and its tail node should be kept from following node 2. Until then the project's tune_amplitude_prediction row is a stretch row, printed in every signoff run but not gating, because the locked pending list admits no new row. The tune_prediction row for f0 gates.
+The error belongs to a pair that switches its whole tail at f0 with its tail node following node 2. The candidate with a linear gm1 under an amplitude loop (doc/amplitude-loop.md) keeps the pair in its linear range, and its tail node should be kept from following node 2 as well. Until that candidate is the cell, the specification's tune_amplitude_prediction row misses at fast and at tt, 0 C, and signoff/pending lists it with its worst figure. The tune_prediction row for f0 holds.
 
 ## Run time
 
