@@ -81,7 +81,7 @@ Findings
      - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
      - high
      - A triode degeneration takes its gate from the sources' common mode through a level shift, so that the loop sets its overdrive and the signal does not.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 0.98, 1.29 and 1.34 % on the schematic at tt, slow and fast, from the predicted state. The steady bench's thd row stays listed until the candidate is the cell.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 0.83, 1.18 and 1.21 % on the schematic near 4 MHz at tt, slow and fast, from the predicted state (``doc/loop_corners.py``). The steady bench's thd row stays listed until the candidate is the cell.
    * - R14
      - gm1 R1 = 5 at enable at the slow corner needs 42 uA on the z side, against the first cut's fixed 6 uA fold sink and 4.5 uA load. Node 1 goes to its limit, node 2 would sit about 1.6 V off against a 0.42 V window, and nothing oscillates.
      - high
@@ -91,7 +91,7 @@ Findings
      - A 5 / 2 um pair with a start-up gain of 5, held by the loop at Vo2 = 0.35 V, gives 3.2, 4.3 and 4.8 % of third harmonic at Vo1 at slow, typical and fast, against the specification's 3 %.
      - high
      - The start-up gain comes from a boost that the loop removes, so that the steady pair keeps its overdrive, or the sizer caps Vo2 where the steady pair stays linear.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to a ceiling of 1.9 to 2.8 / R1 while the pair sees only a third of Vo2, so the pair stays linear at the settled 0.27 V (THD at Vo1 1.0 to 1.3 % on the schematic). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``), and the sizer, not written yet, is to give its own estimate (``sizing:sizer``).
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to a ceiling of 1.9 to 2.8 / R1 while the pair sees only a third of Vo2, so the pair stays linear at the settled 0.27 V (THD at Vo1 0.8 to 1.2 % on the schematic, ``doc/loop_corners.py``). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``), and the sizer, not written yet, is to give its own estimate (``sizing:sizer``).
    * - R16
      - At a start-up gain of 5 each start-up clips node 2, and the loop must cut gm1 by about 25. In an envelope model the loop settles in 3.9 to 36 us depending on its form, plus about 1.5 us of bias wake-up, while ln 9 / sigma gives 1.5 us, 4 to 20 times short.
      - high

@@ -37,7 +37,7 @@ The first cut is described in doc/first-cut.md, with its hand calculation and it
 | Tool | Used for |
 |---|---|
 | ngspice | the tables, predict and every bench |
-| klayout | the layout generator (the `klayout` module of $PYTHON_EXE) |
+| klayout | the layout generator, run in batch mode (`klayout -zz`) |
 | openvaf | the Verilog-A model |
 | python3 with venv (Debian's python3-venv) | build/venv |
 | signoff | the project's sign-off, in `make test` |
@@ -64,7 +64,7 @@ The step `predict` takes any netlist that holds vdta_osc with the cell's ports (
     build/venv/bin/python -m sizing predict design/vdta_osc.spice --corner slow --temp 85 --itune 0.2u,1u,3u,12u
     build/venv/bin/python -m sizing predict veriloga/vdta_osc_model.spice --osdi build/osdi/zc_vdta.osdi --corner tt --itune 3u
 
-It reads the corner's process, supply, resistor and capacitor sections from signoff/vdta_osc.limits.toml, measures the port admittances and the large-signal gm1 of the netlist in ngspice, and writes CSV on standard output with one row for each itune: f0, the Vo2 amplitude, the settled gm1 R1', the growth rate and damping at enable, k, the parameters of equation (5), the four output phases and amplitudes, the DC level of every output and, for a cell with the amplitude loop, its control and detector levels. doc/predictor.md lists every column and explains the method and its accuracy. The tune bench runs it on its own extracted netlist and prints the prediction errors.
+It reads the corner's process, supply, resistor and capacitor sections from signoff/vdta_osc.limits.toml, measures the port admittances and the large-signal gm1 of the netlist in ngspice, and writes CSV on standard output with one row for each itune: f0, the Vo2 amplitude, the settled gm1 R1', the growth rate and damping at enable, k, the parameters of equation (5), the four output phases and amplitudes, the DC level of every output and, for a cell with the amplitude loop, its control and detector levels. doc/predictor.md lists every column and explains the method and its accuracy. The tune bench runs it on its own extracted netlist and prints the prediction errors, and the cycle-averaged Vo2 level of each end beside predict's.
 
 pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, checks against a second simulation).
 

@@ -80,7 +80,15 @@ The last row is `doc/loop_enable.py slow=0.2u`, the bottom of the range. From re
 
 ## Mismatch
 
-The z node balance rests on mirrors of a few microamps, and under mismatch it moves by 0.1 to 0.3 uA. At the settled gm1 of about 2 uS that moves node 2 by up to 150 mV, which the detector, referred to vcm1, reads as amplitude. In the steady bench's 30 samples at tt, started from the typical state, 10 settled within the run and gave phase errors of 1.1 to 1.7 degrees (THD at Vo1 up to 4.4 %), and the other 20 did not settle (`signoff sim signoff/vdta_osc.toml steady --schematic --corner tt` of this step). A detector of peak to valley, with a PMOS valley follower, was drawn and run. It removes the DC level from the reading, but its twice larger gain made the loop ring, and with the gain halved the samples still did not settle within 12 us and reached 4.5 degrees, so it was taken out again. The next step's servo of node 2's DC level (review finding R20) and larger fold mirrors are the way to close the phase row under mismatch.
+The z node balance rests on mirrors of a few microamps, and under mismatch it moves by 0.1 to 0.3 uA. At the settled gm1 of about 2 uS that moves node 2 by up to 150 mV, which the detector, referred to vcm1, reads as amplitude. `signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -j 6 -D variant=_loop` runs the steady bench on the candidate at tt and in its 30 mismatch samples (3 min 38 s on 8 cores). The corner run needed its one probe and settled at 3.977 MHz with itune 2.19 uA, with a phase error of 1.34 degrees and THD at Vo1 of 0.80 %. The samples start from the typical state at the predicted 3.17 uA and never probe:
+
+| Samples | Result |
+|---|---|
+| 10 | settled, phase error 1.13 to 1.69 degrees, THD at Vo1 1.22 to 4.40 % |
+| 12 | envelope drift of 2.1 to 52 % over the last ten cycles |
+| 8 | Vo2 amplitude 11 to 122 mV, below half of the expected 0.27 V |
+
+A detector of peak to valley, with a PMOS valley follower, was drawn and run on a netlist that was not kept. It removes the DC level from the reading, but its twice larger gain made the loop ring, and with the gain halved the samples still did not settle within 12 us and reached 4.5 degrees, so it was taken out again. A detector that takes the peak against node 2's own mean, held before release (design review R26 and R31), a servo of node 2's DC level while the block is held (R20) and larger fold mirrors are the way to close the phase row under mismatch.
 
 ## Predictor
 
@@ -96,7 +104,7 @@ The candidate is not the cell that signoff judges yet. A layout of it was drawn 
 |---|---|---|
 | predict on the extracted candidate | 7 min 55 s for one itune (tt, 0 C, 0.15 uA, one thread, an otherwise idle machine) | the tune bench needs two itune values in each of its twelve runs and the steady bench two or three at each corner, within the 60 minutes of CI |
 | predict's accuracy after extraction | 3.04 MHz and a control of 0.32 V at tt and 3.17 uA, against 3.35 MHz and 0.62 V in a transient of the extracted netlist started from that state | the project's tune_prediction row holds 10 % at both ends |
-| phase after extraction | worst step 86.60 degrees (3.4 from 90) in the same transient, f0 20 % below the schematic's | 3 degrees |
+| phase after extraction | worst step 86.60 degrees (3.4 from 90), with THD at Vo1 of 1.87 %, in the same transient, f0 20 % below the schematic's | 3 degrees |
 
 The extracted coupling between node 2 and node 1 nets is 2.80 fF with bpd, bmd and pk counted (bpd-ta 0.92, bpd-tb 0.88, fa-ta 0.68 fF), most of it inside the gm1 pairs, and it makes predict's model oscillate for any gm1 at 12 uA. predict then takes f0 from the root at the loop's floor and the detector's target as the amplitude.
 
