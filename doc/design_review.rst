@@ -41,7 +41,7 @@ Findings
      - The Hdl21 venv fails to install and the emitter quietly writes the plain deck. CI stays green and the Hdl21 path is not run again.
      - high
      - Without Hdl21 the emitter stops with an error unless ``--plain`` is given, and ``.ci/run`` fails when the venv does not import. A test checks that both forms hold the same devices, sizes and nets.
-     - Not built yet. The Hdl21 emitter, not written yet, will cover it (``sizing:hdl21`` in ``signoff/pending``). The first cut's netlist is written by hand and has no emitter.
+     - Not built yet. The Hdl21 emitter, not written yet, will cover it (``sizing:hdl21`` in ``signoff/pending``). The first cut's netlist is hand-written and has no emitter.
    * - R6
      - With R1 to R3 returned to vss the signal nodes sit at 0 V, where the gm1 input pair, the cascoded outputs and the gm2 input cannot be biased at 2.97 V.
      - high

@@ -48,3 +48,7 @@ On 2 cores CI now takes 30 of the 60 minutes. The twelve tune runs and their pre
 The steady bench runs at each corner and in the 30 samples at tt, 33 runs in each signoff run. On the first cut each run finds no amplitude loop in its netlist and prints nan at once, so the bench adds about a second of work to the spec check. .ci/run on a clean clone of 0c6d559, the commit that added it (8 cores, empty HOME), took 792 s, with the spec check at 552 s. That commit was not run on 2 cores.
 
 On the loop candidate (doc/amplitude-loop.md) each run starts with predict, which takes about 50 s for one itune on the schematic and 7 min 55 s on the extracted netlist (tt, 0 C, 0.15 uA, one thread on an otherwise idle machine). The steady bench needs two or three itune values at each corner and the samples reuse the typical one, and the tune bench two in each of its twelve runs, so the candidate's signoff run would spend about 4 hours of one core in predict alone. predict's loop state has to become several times cheaper before the candidate can be the cell within the 60 minutes of CI.
+
+## Tests added with the review of the loop candidate
+
+The tests of the steady bench as a script, the waveform cases and the machine-tool check each take under a few seconds. tests/test_benches.py now runs the schematic tune bench once for two tests, and the tune post prints the cycle-averaged Vo2 of each end. .ci/run on a clean clone of ef931e1 (8 cores, empty HOME) took 651 s: tables 77 s, pytest 101 s (298 passed, 5 expected failures), spec check 433 s. It was not run on 2 cores.

@@ -10,7 +10,7 @@ gm1 is a PMOS pair in weak inversion with a 3 uA tail, each side two 3 um / 0.5 
 
 Both pairs take their gates through 4 uA NMOS source followers, bp from node 1 and bm from node 2. Without them, the common source of each pair follows node 2 whenever the v- side conducts, and the Cgs of the v+ side couples node 2 into node 1. That is a capacitance C12 from node 2 to node 1, and the loop multiplies it by k. A phasor split of the node 1 currents in a schematic transient at itune = 0.4 uA (with the earlier C1 of 2 pF) found that the gm1 output supplied 1.28 uS of the 1.83 uS that R1 took, the rest coming from that Cgs. With the followers the split was 1.66 uS of 1.84 uS, and the remaining 0.11 uS came from the gm2 input. The followers shift the pair down by one Vgs, so the fold cascodes take their gate from their own tap (vbf, 0.4 vdd) and the pair keeps 0.5 V of Vds.
 
-C1 is 6 pF and R1 184 kOhm. The hand calculation gave 2 pF and 555 kOhm, and C1 was tripled with R1 cut to a third, so R1 C1 and k are unchanged. At a fixed R1 C1 the ceiling that C12 puts on f0 grows as sqrt(C1 / C12), and the larger gm1 currents make the fold 10 times faster. A schematic run at tt with itune = 12 uA and C12 added on purpose gave 9.25, 8.54 and 7.27 MHz for 0, 1 and 3 fF, and 10.01 MHz for -1 fF, so every femtofarad of layout coupling from node 2 into node 1 costs about 0.7 MHz at the top of the range.
+C1 is 6 pF and R1 184 kOhm. The first version of this cut (commit dc3296a) had 2 pF and 555 kOhm, and C1 was tripled with R1 cut to a third, so R1 C1 and k are unchanged. At a fixed R1 C1 the ceiling that C12 puts on f0 grows as sqrt(C1 / C12), and the larger gm1 currents make the fold 10 times faster. A schematic run at tt with itune = 12 uA and C12 added on purpose gave 9.25, 8.54 and 7.27 MHz for 0, 1 and 3 fF, and 10.01 MHz for -1 fF, so every femtofarad of layout coupling from node 2 into node 1 costs about 0.7 MHz at the top of the range.
 
 ### gm2
 

@@ -127,7 +127,7 @@ Against the extracted tune transients of a signoff run on commit 94fd9e9 (`signo
 | fast, 27 C | 1.834 / 1.743 | 8.169 / 8.208 | 0.384 / 0.435 | 0.571 / 0.616 | 5.2 % | 11.7 % |
 | fast, 85 C | 1.678 / 1.637 | 7.591 / 7.906 | 0.398 / 0.423 | 0.605 / 0.593 | 4.0 % | 5.8 % |
 
-f0 holds the 10 % of the project's tune_prediction row everywhere, with 3.4 points to spare at fast and 0 C. The Vo2 amplitude misses 10 % at fast (0 and 27 C) and at tt, 0 C.
+The clean-clone CI run on commit ef931e1 gave the same figures to the digits shown. f0 holds the 10 % of the project's tune_prediction row everywhere, with 3.4 points to spare at fast and 0 C. The Vo2 amplitude misses 10 % at fast (0 and 27 C) and at tt, 0 C.
 
 Against the Verilog-A model (tests/test_predict_model.py, a symmetric tanh gm1 of 1.3 / R1 at itune = 3 uA), predict and an ngspice transient of the model agree on f0 within +1.4 % at tau2 = 0.2 ns and +2.7 % at 0.5 ns, on Vo2 within -2.8 % and -4.7 %, and on every output phase within 0.05 degrees. With the paper's negative copy, both put Vo4 at -92 degrees. Given tau1 = 0.3 ns, tau2 = 0.5 ns, C12 = 1 fF and R_vx = 5 MOhm, predict reads back 300.6 ps, 497.7 ps, 1.000 fF and 5.000 MOhm, and R1', C1', C2', gm1 and gm2 within 0.6 % (``test_parameters_read_back``). In tests/test_condition.py the roots give exactly gm1 R1 = 1 - k w tau for a pole on gm2, against the 1 / (1 + k w tau) of the design review's R9, which is 7.5 % higher at k w tau = 0.26.
 
