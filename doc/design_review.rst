@@ -311,7 +311,7 @@ A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own dec
    * - R23
      - Without a lead, the delays of gm1 and gm2 hold f0 below 1 / (2 pi sqrt(R1 C1 (tau1 + tau2))) whatever gm2 is, 4.15 MHz at the slow corner with tau1 = 0.5 ns and tau2 = 0.6 ns. The candidate's transients at itune = 12 uA gave 4.62 MHz at tt, 4.59 MHz at slow and 85 C and 5.34 MHz at fast, against the specification's 8 MHz.
      - high
-     - Not fixed yet. The 40 fF across the candidate's dividers only cancel the dividers' own lag. A lead of tau_z = tau1 + tau2 in gm1's input path, where it leaves the phases alone, comes with the sizer, which sizes it from the delays that predict measures.
+     - Not fixed yet. The 40 fF across the candidate's dividers more than cancel the dividers' own lag of 0.145 ns and lead gm1's input by 0.42 ns at 4 MHz (``doc/loop_divider.py``, tt), well short of tau1 + tau2 and fixed over process and temperature. A lead of tau_z = tau1 + tau2 in gm1's input path, where it leaves the phases alone, comes with the sizer, which sizes it from the delays that predict measures.
      - The tune bench at both ends of the range at every corner and temperature, on the schematic and then after extraction, once the candidate has its lead (``vdta_osc:spec:f0_high`` and ``sizing:sizer`` in ``signoff/pending``).
    * - R24
      - tau2 falls as the gm2 bias rises. With tau2 proportional to 1 / sqrt(gm2 bias) and a lead fixed at its 4 MHz value of 1.1 ns, the settled gm1 R1 is 0.90, 1.00, 1.27 and 1.70 at 2, 4, 6 and 8 MHz, and near 420 uS of gm2 the loop has no solution. Sized for tau1 + tau2 at 8 MHz at slow (0.77 ns), the lead keeps it within 0.76 to 0.83.

@@ -17,9 +17,7 @@ ITUNE = 3.17e-6
 CONTROLS = (0.0, 0.5, 1.0, 1.5, 2.0)
 
 DECK = """* vdta_osc_loop z balance, nodes 1 and 2 held at vcm1
-{header}.param vdd = {vdd:g}
-.include "{netlist}"
-.include "{root}/design/operating.sp"
+{header}.include "{root}/design/operating.sp"
 
 Vdd vdd 0 {vdd:g}
 Ven en 0 {vdd:g}
@@ -49,8 +47,7 @@ print control_{index} node1_{index}
 def main(corner):
     point = predict.corner(corner)
     runs = "".join(RUN.format(control=control, index=index) for index, control in enumerate(CONTROLS))
-    header = kit.header(point.process, point.temp, point.res, point.cap)
-    deck = DECK.format(header=header, vdd=point.vdd, netlist=NETLIST, root=ROOT, itune=ITUNE, runs=runs)
+    deck = DECK.format(header=predict.header(point, NETLIST), vdd=point.vdd, root=ROOT, itune=ITUNE, runs=runs)
     found = kit.values(kit.run(deck, Path("build/predict/loop_balance") / corner, "balance"))
     print(f"{corner}, itune {1e6 * ITUNE:g} uA: cell's current into node 1")
     print("| control (V) | current (nA) |")

@@ -6,7 +6,6 @@ bench), en released at 1 us.
 Without an itune, a corner runs at the itune of the corner table in doc/amplitude-loop.md.
 """
 
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sizing import bench, kit, operating, predict, waveform  # noqa: E402
+from sizing import bench, operating, predict, waveform  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_enable")
@@ -28,9 +27,7 @@ BAND = 0.02
 FINAL_CYCLES = 20
 
 DECK = """* vdta_osc_loop from rest, en released at {enable:g}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/design/operating.sp"
+{header}.include "{root}/design/operating.sp"
 
 Vdd vdd 0 {{vdd}}
 Ven en 0 PULSE(0 {{vdd}} {enable:g} 10n 10n 1 2)
@@ -52,16 +49,11 @@ wrdata enable.txt v(vo2) v(x1.vctl)
 
 
 def cycle_amplitudes(time, value, level):
-    """Half peak-to-peak of value in each cycle between rising crossings of level, at each cycle's end."""
+    """Half peak-to-peak of value in each cycle between rising crossings of level, and each cycle's end."""
     crossings = waveform.rising_crossings(time, value, level)
     if len(crossings) < FINAL_CYCLES + 2:
         raise waveform.NotOscillating(f"{len(crossings)} rising crossings of {level:.4g} V")
-    ends, amplitudes = [], []
-    for start, stop in zip(crossings[:-1], crossings[1:]):
-        inside = (time >= start) & (time <= stop)
-        ends.append(stop)
-        amplitudes.append((value[inside].max() - value[inside].min()) / 2)
-    return np.array(ends), np.array(amplitudes)
+    return crossings[1:], waveform.cycle_amplitudes(time, value, crossings)
 
 
 def settling(time, value, enable=ENABLE, band=BAND):
@@ -86,10 +78,7 @@ def run(case):
     itune = operating.number(given) if given else ITUNE[corner]
     point = predict.corner(corner)
     folder = FOLDER / case.replace("=", "_")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text(kit.header(point.process, point.temp, point.res, point.cap) + f".param vdd={point.vdd:g}\n")
-    text = DECK.format(enable=ENABLE, header=header.resolve(), netlist=NETLIST, root=ROOT, itune=itune, stop=STOP)
+    text = DECK.format(enable=ENABLE, header=predict.header(point, NETLIST), root=ROOT, itune=itune, stop=STOP)
     path = bench.simulate(text, folder, "enable.sp", "enable.txt")
     time, vectors = waveform.read_wrdata(path, ["vo2", "vctl"])
     try:

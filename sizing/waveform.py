@@ -77,6 +77,17 @@ def rising_crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def cycle_amplitudes(time, value, edges):
+    """Half peak-to-peak of value in each cycle between successive edges."""
+    amplitudes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time < stop)
+        if inside.sum() < 8:
+            raise NotOscillating("fewer than 8 samples in a cycle")
+        amplitudes.append(0.5 * (value[inside].max() - value[inside].min()))
+    return np.array(amplitudes)
+
+
 def settle(time, vo2, expected, cycles=CYCLES):
     """Check the last cycles of Vo2 and measure them."""
     # nan <= 0 is false, so the test is written to refuse nan as well
@@ -89,13 +100,7 @@ def settle(time, vo2, expected, cycles=CYCLES):
         raise NotOscillating(f"{len(edges)} rising crossings, {cycles + 1} needed")
     edges = edges[-(cycles + 1):]
 
-    amplitudes = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time < stop)
-        if inside.sum() < 8:
-            raise NotOscillating("fewer than 8 samples in a cycle")
-        amplitudes.append(0.5 * (vo2[inside].max() - vo2[inside].min()))
-    amplitudes = np.array(amplitudes)
+    amplitudes = cycle_amplitudes(time, vo2, edges)
     amplitude = float(amplitudes.mean())
     drift = float((amplitudes[-1] - amplitudes[0]) / amplitude)
     if amplitude < MIN_AMPLITUDE_FRACTION * expected:

@@ -1,0 +1,98 @@
+"""Lag of gm1's input dividers in the loop candidate at 4 MHz, with and without the 40 fF lead capacitors,
+for doc/amplitude-loop.md. Nodes 1 and 2 are held at vcm1, and each in turn carries the AC drive.
+
+    build/venv/bin/python doc/loop_divider.py [CORNER, tt by default]
+"""
+
+import cmath
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sizing import kit, predict  # noqa: E402
+
+NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
+FOLDER = Path("build/predict/loop_divider")
+ITUNE = 3.17e-6
+FREQUENCY = 4e6
+# 20 kOhm over 10 kOhm
+THEVENIN = 20e3 * 10e3 / 30e3
+LEADS = ("XCPT", "XCMT")
+
+DECK = """* vdta_osc_loop divider taps, nodes 1 and 2 held at vcm1
+{header}.include "{root}/design/operating.sp"
+
+Vdd vdd 0 {vdd:g}
+Ven en 0 {vdd:g}
+Iref vdd iref {{iref_nom}}
+Itune vdd itune {itune:g}
+X1 vdd 0 en iref itune vo1 vo2 vo3 vo4 vdta_osc
+Eh1 h1 0 x1.vcm1 0 1
+Eh2 h2 0 x1.vcm1 0 1
+Vd1 vo1 h1 dc 0 ac 1
+Vd2 vo2 h2 dc 0 ac 0
+Cl3 vo3 0 50f
+Cl4 vo4 0 50f
+
+.control
+set num_threads=1
+ac lin 1 {frequency:g} {frequency:g}
+let plus = (v(x1.bpd) - v(x1.vr)) / (v(x1.bp) - v(x1.vr))
+print real(plus) imag(plus)
+alter Vd1 ac = 0
+alter Vd2 ac = 1
+ac lin 1 {frequency:g} {frequency:g}
+let minus = (v(x1.bmd) - v(x1.vr)) / (v(x1.bm) - v(x1.vr))
+print real(minus) imag(minus)
+.endc
+.end
+"""
+
+
+def without_leads(text):
+    kept = [line for line in text.splitlines() if line.split()[:1] not in ([name] for name in LEADS)]
+    if len(kept) != len(text.splitlines()) - len(LEADS):
+        raise SystemExit(f"{NETLIST}: not exactly one line for each of {', '.join(LEADS)}")
+    return "\n".join(kept) + "\n"
+
+
+def ratios(log):
+    """The two tap ratios from the printed real and imaginary parts."""
+    found = {}
+    for name in ("plus", "minus"):
+        parts = [re.search(rf"^{part}\({name}\)\s*=\s*(\S+)", log, re.M | re.I) for part in ("real", "imag")]
+        if not all(parts):
+            raise SystemExit(f"no {name} ratio in the ngspice output")
+        found[name] = complex(float(parts[0].group(1)), float(parts[1].group(1)))
+    return found
+
+
+def lag(ratio, frequency=FREQUENCY):
+    """Delay of a tap behind its input, from their complex ratio; negative for a lead."""
+    return -cmath.phase(ratio) / (2 * math.pi * frequency)
+
+
+def main(corner):
+    point = predict.corner(corner)
+    folder = FOLDER / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "no_lead.spice"
+    copy.write_text(without_leads(NETLIST.read_text()))
+    print(f"{corner}, itune {1e6 * ITUNE:g} uA, {FREQUENCY / 1e6:g} MHz")
+    print("| netlist | tap | gain | lag (ns) | load at 6.7 kOhm (fF) |")
+    print("|---|---|---|---|---|")
+    for label, netlist in (("as drawn", NETLIST), ("without XCPT, XCMT", copy.resolve())):
+        deck = DECK.format(header=predict.header(point, netlist), root=ROOT, vdd=point.vdd, itune=ITUNE,
+                           frequency=FREQUENCY)
+        log = kit.run(deck, folder, "lead" if netlist == NETLIST else "no_lead")
+        for tap, ratio in zip(("bpd", "bmd"), ratios(log).values()):
+            delay = lag(ratio)
+            print(f"| {label} | {tap} | {abs(ratio):.4f} | {1e9 * delay:.3f} | {1e15 * delay / THEVENIN:.1f} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "tt")

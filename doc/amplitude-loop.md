@@ -18,7 +18,7 @@ The pair's z side carries Ic at balance, so the fold sink of 3 Ic less Ic leaves
 
 With a third of the input, the pair sees about 90 mV of the 0.27 V on Vo2. It runs in moderate inversion, where the linear range of a pair is about 2 / (gm/ID), and the THD at Vo1 stays near 1 % (table below). Toward weak inversion the range does not shrink with the tail, so the loop moves the small-signal gm1 and not only a clipping level.
 
-The dividers add a lag of about 0.26 ns at 4 MHz into the pair's gates (about 38 fF at 6.7 kOhm), and the 40 fF across each upper resistor cancels it. pc, nc and pb each have 1 pF of decoupling, because the tails' drains follow the pair's common mode and pb picked up node 2 through the error amplifier's tail, and the loads on these nets then carried node 2 into node 1 (AC runs at 12 uA with node 1 held, in which each current into node 1 was taken apart). For the same reason the cascode taps vbn and vbp now have 4 pF each. vbn moved by 14 mV per volt of Vo2 through the x+ cascode, and the gm2 tail then coupled node 2 into the gm2 gates on node 1 (0.40 fF equivalent, 0.12 fF with the larger capacitor). The figures of this paragraph come from AC runs at tt with nodes 1 and 2 held, made with scratch decks on netlists before commit 0c6d559. Those decks were not kept, so the figures cannot be repeated from this repository, and the design note's budgets do not rest on them.
+`build/venv/bin/python doc/loop_divider.py` measures the divider taps at 4 MHz (tt, itune 3.17 uA, nodes 1 and 2 held at vcm1). Without the lead capacitors each tap lags its follower by 0.145 ns, a load of about 22 fF at the divider's 6.7 kOhm. With the 40 fF across each upper resistor the taps lead by 0.42 ns, so the capacitors more than cancel the dividers' lag and give gm1's input a lead of about 0.4 ns against the loop delay. To first order the lead is 20 kOhm x 40 fF less 6.7 kOhm x (40 + 22) fF, 0.39 ns. An earlier figure of 0.26 ns (38 fF), from a run that was not kept, does not hold for this netlist. pc, nc and pb each have 1 pF of decoupling, because the tails' drains follow the pair's common mode and pb picked up node 2 through the error amplifier's tail, and the loads on these nets then carried node 2 into node 1 (AC runs at 12 uA with node 1 held, in which each current into node 1 was taken apart). For the same reason the cascode taps vbn and vbp now have 4 pF each. vbn moved by 14 mV per volt of Vo2 through the x+ cascode, and the gm2 tail then coupled node 2 into the gm2 gates on node 1 (0.40 fF equivalent, 0.12 fF with the larger capacitor). The decoupling figures of this paragraph (the 14 mV per volt and the 0.40 and 0.12 fF) come from AC runs at tt with nodes 1 and 2 held, made with scratch decks on netlists before commit 0c6d559. Those decks were not kept, so these figures cannot be repeated from this repository.
 
 Two forms were tried first and dropped. A long pair in strong inversion (2 x 1 um / 5 um) has a gate charge that couples node 2 into z whatever its current. Its 3.7 to 5.9 fF of equivalent C12 made the block oscillate at 2 MHz with gm1 at its floor, because C12 gm2 / C2 alone exceeded 1 / R1. A fold that carried only ratios of Ic was slow at the floor, and its lag added another 0.7 fF. Both forms, and the AC runs and transients that gave these figures, were not kept.
 
@@ -63,7 +63,7 @@ The settled gm1 R1 is well below one, 0.31 to 0.49, because the lag of gm2 and t
 | slow | 0.15 / 12 | 1.138 / 4.460 | 0.289 / 0.270 | 0.77 / 0.27 | 1.18 / 0.65 |
 | fast | 0.15 / 12 | 1.684 / 4.815 | 0.272 / 0.529 | 0.73 / 0.14 | 0.93 / floor |
 
-At the top of the range the loop reaches its floor at tt and fast. gm1 then limits the amplitude above the target, which is what the first cut did everywhere. The predicted f0 rises only from about 4 to 4.4 MHz between 3 and 12 uA, because gm1 settles ever lower as gm2 rises and f0 follows sqrt(gm1 gm2). The first cut reached 9 MHz at 12 uA on the schematic because its node 2 had a loss of about 2 MOhm at the top of the range, which raised the gm1 that the loop needed. The same loss cost 3.2 degrees of phase at 4 MHz in the first cut's budget, and this block's node 2 now sees 7 to 33 MOhm. So f0_high misses by more than before and stays listed. The ceiling is set by the delays of the two transconductors (about 0.6 ns of x+ lag at 4 MHz), which k multiplies, and a lead that cancels them is the fix rather than more loss (design review R23 and R28).
+At the top of the range the loop reaches its floor at tt and fast. gm1 then limits the amplitude above the target, which is what the first cut did everywhere. The predicted f0 rises only from about 4 to 4.4 MHz between 3 and 12 uA, because gm1 settles ever lower as gm2 rises and f0 follows sqrt(gm1 gm2). The first cut reached 9 MHz at 12 uA on the schematic because its node 2 had a loss of about 2 MOhm at the top of the range, which raised the gm1 that the loop needed. The same loss cost 3.2 degrees of phase at 4 MHz in the first cut's budget, and this block's node 2 now sees 23 to 38 MOhm at 12 uA (r_vx_mohm of the range runs above). So f0_high misses by more than before and stays listed. The ceiling is set by the delays of the two transconductors (tau2 of 0.54 to 0.78 ns at 12 uA in the same runs, against a lead of 0.01 to 0.16 ns on gm1), which k multiplies, and a lead that cancels them is the fix rather than more loss (design review R23 and R28).
 
 ## Settling and the start-up budget
 
@@ -80,7 +80,7 @@ The last row is `doc/loop_enable.py slow=0.2u`, the bottom of the range. From re
 
 ## Mismatch
 
-The z node balance rests on mirrors of a few microamps, and under mismatch it moves by 0.1 to 0.3 uA. At the settled gm1 of about 2 uS that moves node 2 by up to 150 mV, which the detector, referred to vcm1, reads as amplitude. `signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -j 6 -D variant=_loop` runs the steady bench on the candidate at tt and in its 30 mismatch samples (3 min 38 s on 8 cores). The corner run needed its one probe and settled at 3.977 MHz with itune 2.19 uA, with a phase error of 1.34 degrees and THD at Vo1 of 0.80 %. The samples start from the typical state at the predicted 3.17 uA and never probe:
+The z node balance rests on mirrors of a few microamps, and under mismatch it moves by 0.1 to 0.3 uA. At the settled gm1 of about 2 uS that moves node 2 by up to 150 mV, which the detector, referred to vcm1, reads as amplitude. These two figures come from the samples' operating points in an earlier run whose post-processing was not kept. `signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -j 6 -D variant=_loop` runs the steady bench on the candidate at tt and in its 30 mismatch samples (3 min 38 s on 8 cores). The corner run needed its one probe and settled at 3.977 MHz with itune 2.19 uA, with a phase error of 1.34 degrees and THD at Vo1 of 0.80 %. The samples start from the typical state at the predicted 3.17 uA and never probe:
 
 | Samples | Result |
 |---|---|
