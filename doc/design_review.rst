@@ -406,7 +406,7 @@ A review of commit 32f21e9 tried the project as a new user would, and drew 40 mu
    * - U7
      - The design notes and this table referred to work by the step numbers of a document outside the repository, and gave figures without a command to repeat them.
      - medium
-     - Reworded. An open item names the part, not built yet, that will cover it. Figures of the loop candidate come from ``doc/loop_corners.py`` or ``doc/loop_enable.py``, and the others are marked as from runs not kept.
+     - Reworded. An open item names the part, not built yet, that will cover it. Figures of the loop candidate come from ``doc/loop_corners.py``, ``doc/loop_enable.py``, ``doc/loop_balance.py``, ``doc/loop_divider.py``, predict or the steady bench's ``-D variant=_loop`` run, and the others are marked as from runs not kept.
      - Reading the notes.
    * - U8
      - The candidate's note gave 4 MHz at itune 3.17 uA at tt, where a rerun found 4.18 MHz, and 30 to 60 us of settling from enable, where the review's runs found about 67, 94 and 63 us at tt, slow and fast.
@@ -443,3 +443,8 @@ A review of commit 32f21e9 tried the project as a new user would, and drew 40 mu
      - low
      - Fixed. It says that the row's figure comes from the start-up bench, not written yet, and gives the tune rows' worst f0 error, 6.6 % at fast and 0 C.
      - ``vdta_osc:spec:f0_prediction`` in ``signoff/pending``.
+   * - U15
+     - Backing the note's figures with scripts found two that today's netlist does not bear out. The note said the dividers lag by 0.26 ns (38 fF) and the 40 fF lead capacitors cancel it. It also gave the z balance as -24, -54 and -250 nA into node 1.
+     - medium
+     - Corrected from the scripts. Without the lead capacitors the taps lag by 0.145 ns, and with them they lead by 0.42 ns at 4 MHz (tt). The capacitors therefore give gm1's input a fixed lead of about 0.4 ns rather than a neutral divider. The lead that tracks the loop delay comes with the sizer (R23, R28). The z balance is +10, +40 and +233 nA at controls of 0, 1 and 2 V.
+     - ``doc/loop_divider.py`` with ``tests/test_loop_divider.py``, and ``doc/loop_balance.py``.
