@@ -24,7 +24,7 @@ CACHE = Path("build/steady")
 
 TARGET = 4e6
 TOLERANCE = 0.01
-GUESS = {"tt": 3.0e-6, "slow": 4.0e-6, "fast": 2.4e-6}
+GUESS = {"tt": 0.9e-6, "slow": 1.25e-6, "fast": 0.72e-6}
 BRACKET = (0.8, 1.25)
 HARMONICS = 9
 

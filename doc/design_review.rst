@@ -81,22 +81,22 @@ Findings
      - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
      - high
      - A triode degeneration takes its gate from the sources' common mode through a level shift, so that the loop sets its overdrive and the signal does not.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 0.83, 1.18 and 1.21 % on the schematic near 4 MHz at tt, slow and fast, from the predicted state (``doc/loop_corners.py``). The steady bench's thd row stays listed until the candidate is the cell.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 is 1.35 % at tt and 3.12 % at fast on the schematic at 4 MHz in the steady bench, and nan at slow, where the run still drifted (``doc/amplitude-loop.md``, settled state). The steady bench's thd row stays listed until the candidate is the cell.
    * - R14
      - gm1 R1 = 5 at enable at the slow corner needs 42 uA on the z side, against the first cut's fixed 6 uA fold sink and 4.5 uA load. Node 1 goes to its limit, node 2 would sit about 1.6 V off against a 0.42 V window, and nothing oscillates.
      - high
      - The fold sink and load are fixed ratios of the loop-controlled current, so that only mismatch is left at z.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). Fold sinks and loads are copies of the diodes that carry the control current, plus a fixed 2 uA sunk through a replica of its load. With nodes 1 and 2 held at vcm1, the schematic at tt and itune 3.17 uA drives 10 nA into node 1 at the floor, 40 nA at a control of 1 V and 233 nA at 2 V (``doc/loop_balance.py``). Under mismatch it moves by 0.1 to 0.3 uA, and the steady bench's samples did not settle in 20 of 30 (``vdta_osc:spec:phase`` in ``signoff/pending``). The start from enable is left to the start-up bench, not written yet (``vdta_osc:spec:startup``).
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). Fold sinks and loads are copies of the diodes that carry the control current, plus a fixed 6 uA sunk through a replica of its load. With nodes 1 and 2 held at vcm1, the schematic at tt and itune 0.94 uA drives -26 nA into node 1 at the floor, +54 nA at a control of 1 V and +378 nA at 2 V (``doc/loop_balance.py``). Under mismatch the steady bench's samples did not settle in 23 of 30 (``vdta_osc:spec:phase`` in ``signoff/pending``). The start from enable is left to the start-up bench, not written yet (``vdta_osc:spec:startup``).
    * - R15
      - A 5 / 2 um pair with a start-up gain of 5, held by the loop at Vo2 = 0.35 V, gives 3.2, 4.3 and 4.8 % of third harmonic at Vo1 at slow, typical and fast, against the specification's 3 %.
      - high
      - The start-up gain comes from a boost that the loop removes, so that the steady pair keeps its overdrive, or the sizer caps Vo2 where the steady pair stays linear.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to a ceiling of 1.9 to 2.8 / R1 while the pair sees only a third of Vo2, so the pair stays linear at the settled 0.27 V (THD at Vo1 0.8 to 1.2 % on the schematic, ``doc/loop_corners.py``). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``), and the sizer, not written yet, is to give its own estimate (``sizing:sizer``).
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to gm1 R1 of 0.95 to 1.22 at 1.5 V of control, and 1.2 to 1.8 at 2.4 V (the sizer's ceiling and reach), while the pair sees only a third of Vo2. THD at Vo1 is 1.35 % at tt and 3.12 % at fast in the steady bench (``doc/amplitude-loop.md``, settled state). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``). The sizer does not estimate THD yet (``sizing:sizer``).
    * - R16
      - At a start-up gain of 5 each start-up clips node 2, and the loop must cut gm1 by about 25. In an envelope model the loop settles in 3.9 to 36 us depending on its form, plus about 1.5 us of bias wake-up, while ln 9 / sigma gives 1.5 us, 4 to 20 times short.
      - high
      - A proportional and integral loop with a ripple filter of at least second order and a short bias wake-up. The predictor models the loop as a state and takes t90 as wake-up plus growth plus loop settling.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``): a proportional and integral loop (1.2 MOhm, 8.3 pF) behind a three-pole ripple filter. predict gives its settled control and amplitude (``tests/test_loop.py``) but not t90. From a control 5 % off it settled in about 8 us in a run whose deck was not kept. From enable with every node at rest it takes 64.0, 89.8 and 62.7 us to settle within 2 % at tt, slow and fast, at itune 3.17, 7.36 and 1.55 uA (``doc/loop_enable.py``, with ``tests/test_loop_enable.py``). The 5 us row therefore needs the release from a preset, which comes with the start-up bench, not written yet (``vdta_osc:spec:startup`` and ``vdta_osc:spec:startup_prediction``).
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``): a proportional and integral loop (1.2 MOhm, 8.3 pF) behind a three-pole ripple filter. predict gives its settled control and amplitude (``tests/test_loop.py``) but not t90. From a control 5 % off it settled in about 8 us in a run whose deck was not kept. From enable with every node at rest it takes 97 to 193 us to settle within 2 % at both ends of the range at every corner at 0 and 85 C (``doc/loop_enable.py``, with ``tests/test_loop_enable.py``). The 5 us row therefore needs the release from a preset, which comes with the start-up bench, not written yet (``vdta_osc:spec:startup`` and ``vdta_osc:spec:startup_prediction``).
    * - R17
      - The steady bench needs the settled AGC node and Vo2 amplitude, which only a describing-function gm1 gives, and that model had been left to the sizer. Started from a guess, each of the 30 samples needs 10 to 36 us of loop settling against about 10 us simulated, and prints nan.
      - high
@@ -297,7 +297,7 @@ These cases were found while the candidate with the linear gm1 and the amplitude
 Review of the loop candidate
 ----------------------------
 
-A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own decks and post-processing, and solved a linear model of the loop with its poles and C12, which an ngspice run of the same model checked (Design review of the architecture, measurements at the review of the loop candidate). R28 to R32 come from a reading of the revised approach to excess phase, the detector's reference and the budgets, with short calculations on the linear loop model, the gm/ID tables and the kit's resistor and capacitor models (same document, review of the excess-phase revision). The candidate has no lead for the loop delay yet, the sizer is not written, its detector is still referred to vcm1, and no tune run has the candidate as the cell, so most of these rows are open.
+A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own decks and post-processing, and solved a linear model of the loop with its poles and C12, which an ngspice run of the same model checked (Design review of the architecture, measurements at the review of the loop candidate). R28 to R32 come from a reading of the revised approach to excess phase, the detector's reference and the budgets, with short calculations on the linear loop model, the gm/ID tables and the kit's resistor and capacitor models (same document, review of the excess-phase revision). The candidate now has a passive lead, the delays cut at their sources and a sizer that checks the residual and C12 together, and its range holds from enable at every corner at 0 and 85 C. Its lead does not track the delays, its detector is still referred to vcm1, and the tune bench cannot judge it yet, so several rows stay open.
 
 .. list-table::
    :header-rows: 1
@@ -311,43 +311,43 @@ A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own dec
    * - R23
      - Without a lead, the delays of gm1 and gm2 hold f0 below 1 / (2 pi sqrt(R1 C1 (tau1 + tau2))) whatever gm2 is, 4.15 MHz at the slow corner with tau1 = 0.5 ns and tau2 = 0.6 ns. The candidate's transients at itune = 12 uA gave 4.62 MHz at tt, 4.59 MHz at slow and 85 C and 5.34 MHz at fast, against the specification's 8 MHz.
      - high
-     - Not fixed yet. The 40 fF across the candidate's dividers more than cancel the dividers' own lag of 0.145 ns and lead gm1's input by 0.42 ns at 4 MHz (``doc/loop_divider.py``, tt), well short of tau1 + tau2 and fixed over process and temperature. A lead of tau_z = tau1 + tau2 in gm1's input path, where it leaves the phases alone, comes with the sizer, which sizes it from the delays that predict measures.
-     - The tune bench at both ends of the range at every corner and temperature, on the schematic and then after extraction, once the candidate has its lead (``vdta_osc:spec:f0_high`` and ``sizing:sizer`` in ``signoff/pending``).
+     - Fixed on the schematic. Most of gm2's delay came from node 4 reaching vcm1 and from the tail moving nt (D2, D3), and most of gm1's from the fold node, so these were cut at their sources. The lead capacitors in gm1's input path cancel most of the rest, and node 2's loss adds a lead of its own (D7). From enable the candidate reaches 8.10 to 10.42 MHz at 12 uA at every corner at 0 and 85 C, the least at slow and 0 C, 1.2 % above the limit.
+     - ``doc/loop_enable.py`` at both ends of the range at every corner at 0 and 85 C from enable, which stands in for the tune bench until the candidate starts within the bench's window (D1). After extraction, not run yet (``vdta_osc:spec:f0_high``).
    * - R24
      - tau2 falls as the gm2 bias rises. With tau2 proportional to 1 / sqrt(gm2 bias) and a lead fixed at its 4 MHz value of 1.1 ns, the settled gm1 R1 is 0.90, 1.00, 1.27 and 1.70 at 2, 4, 6 and 8 MHz, and near 420 uS of gm2 the loop has no solution. Sized for tau1 + tau2 at 8 MHz at slow (0.77 ns), the lead keeps it within 0.76 to 0.83.
      - high
-     - Not fixed yet, because the candidate has no lead. The sizer is to take the lead at the top of the range at the slow corner and check the settled gm1 R1 over the whole itune range at every corner against the loop's floor and ceiling. R28 replaces the fixed lead by one that tracks the delays.
-     - predict at both ends of the range at every corner, with the settled control inside the loop's range, as part of the sizer (``sizing:sizer``). predict already prints the control at both ends, and on the candidate without a lead the loop reaches its floor at 12 uA at tt and fast (``doc/amplitude-loop.md``, range over itune).
+     - Fixed as the row asks. The sizer takes the lead at the top of the range at slow and 85 C and checks the settled gm1 R1 at both ends of the range at every corner at 0 and 85 C against the loop's floor and its ceiling at 1.5 V of control. The settled gm1 R1 stays within 0.4 to 0.9 at the top and near 0.75 at the bottom.
+     - ``python -m sizing size`` (``design/vdta_osc.sizes.toml``) and ``tests/test_size.py::test_settled_gain_against_the_ceiling``, ``test_settled_gain_against_the_floor``.
    * - R25
      - With the delays cancelled, 8 MHz at slow allows a net C12 of at most 0.33 fF. The candidate's extraction put 2.80 fF between node 2 and node 1 nets, and the first cut's 0.73 fF, so neither reaches the top of the range with any lead.
      - high
-     - Not fixed yet. The fix first proposed, a cross-coupled dummy for the gate-drain charge of gm1's node 2 device, cannot work (R30). Node 2 nets are to be kept from node 1 nets in the layout and the node 2 device's charge kept from z as in R30.
-     - ``tests/test_coupling.py::test_layout_within_c12_budget`` holds the extracted first cut to 0.36 fF, the budget of C12 alone at slow, and fails as the listed miss ``miss:c12_layout``. The joint budget with the residual delay (R29) comes with the sizer (``sizing:sizer``).
+     - Not fixed. On the schematic predict reads 0.2 to 0.55 fF at the top of the range, inside the joint budget with the residual but above the 0.1 fF that would leave the layout room. Node 2 nets are to be kept from node 1 nets in the layout.
+     - ``tests/test_coupling.py::test_layout_within_c12_budget`` holds the extracted first cut to 0.36 fF and fails as the listed miss ``miss:c12_layout``. The sizer checks C12 with the residual at every top end (R29).
    * - R26
      - In the 30 mismatch samples at tt the z imbalance moved node 2 by up to 150 mV at the settled gm1 of about 2 uS. The detector, referred to vcm1, took the shift for amplitude, and 20 samples did not settle within the run (case L4).
      - high
-     - Not fixed yet. The peak is to be taken against node 2's own mean, held as R31 describes, when the candidate becomes the cell that signoff judges. The lead raises the settled gm1 towards 0.8 / R1, which shrinks the shift, and comes with the sizer.
+     - Not fixed yet. The peak is to be taken against node 2's own mean, held as R31 describes, when the candidate becomes the cell that signoff judges. The lead has raised the settled gm1 R1 at 4 MHz to about 0.75 (from 0.3 to 0.5), which shrinks the shift.
      - ``signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -D variant=_loop`` runs the steady bench and its 30 mismatch samples on the candidate. The row stays listed as ``vdta_osc:spec:phase`` in ``signoff/pending``.
    * - R27
      - Without the lead, f0 moves as itune to the power 0.12 near 4 MHz. predict's f0 at tt was 4 % low, which put itune at 3.17 uA, where the candidate runs at 4.18 MHz, while 4 MHz needs about 2.26 uA. One correction probe on a square-root law overshoots again.
      - medium
-     - Not fixed yet. The lead, which restores f0 near the square root of itune, comes with the sizer (``sizing:sizer``). The steady bench's probe already takes the slope between predict's two itune points rather than a square-root law, and the bench prints the f0 and itune it ran at (f0_mhz, itune_ua).
-     - ``doc/loop_corners.py`` runs the candidate at 4 MHz at tt, slow and fast from predict's state, with one correction run on the predicted slope as the steady bench's probe does. The correction lands at 4.015 MHz (2.33 uA) at tt and 4.009 MHz at slow, but at 3.940 MHz at fast, 1.5 % off, so one probe does not hold 1 % there without the lead. ``tests/test_steady.py::test_one_probe_beyond_one_percent`` and ``test_never_a_second_probe`` check the probe. The steady bench within 1 % of 4 MHz at every corner after its probe is to be shown once the candidate has its lead.
+     - Partly fixed. With the lead f0 moves as itune to about the power 0.5 near 4 MHz again (the sizer's 4 MHz search at each corner). predict's own f0 error on the candidate remains (D9). The steady bench's probe takes the slope between predict's two itune points, and the bench prints the f0 and itune it ran at (f0_mhz, itune_ua).
+     - The steady bench on the candidate: one probe lands at 4.0011 MHz at tt and 4.0010 MHz at fast, and the slow run drifted, so it printed nan (``doc/amplitude-loop.md``, settled state). ``tests/test_steady.py::test_one_probe_beyond_one_percent`` and ``test_never_a_second_probe`` check the probe.
    * - R28
      - The transconductor delays follow temperature (gm over Cgg is 13 to 26 % higher at 0 C than at 85 C, and within 3 % between ss and ff at 85 C), while a lead of rppd and cmim follows the passive corner (0.81 to 1.20) and hardly the temperature. A lead of 1.1 ns sized at slow and 85 C leaves +0.36 ns at fast and 85 C, where the top of the range falls to 6.3 to 7.1 MHz, and -0.18 ns at slow and 0 C, where the loop would need gm1 R1 of 5 to 6.5.
      - high
-     - Not fixed yet. The lead is to be a device time constant that tracks the delays (a capacitor over 1 / gm of a replica biased from the same mirrors), or a second slow loop is to trim it until the settled gm1 equals a replica of 1 / R1. The residual is then checked at the six corner and temperature points over the whole itune range, at the settled control. This comes with the sizer and the lead.
-     - The tune bench at every corner at 0 and 85 C on the candidate with its lead (``vdta_osc:spec:f0_high`` and ``sizing:sizer`` in ``signoff/pending``).
+     - Not fixed. The lead is still rppd and cmim. Cutting the delays at their sources made the needed lead small and nearly flat over process (gm2's part 180 to 200 ps), so the passive lead's spread now fits the joint budget at all six points, with the least margin at slow and 0 C. A lead that a second loop trims until the settled gm1 equals a replica of 1 / R1 is still the fix that holds by design.
+     - The sizer's joint budget at the six corner and temperature points (``design/vdta_osc.sizes.toml``), and ``doc/loop_enable.py`` at every corner at 0 and 85 C.
    * - R29
      - At slow, a residual delay of 0.1 ns and a net C12 of 0.3 fF, each inside its own budget, reach only 6.4 MHz at 1.2 times the ideal gm2, and 6.7 MHz for any gm2.
      - high
-     - Not fixed yet. The delay and the coupling get one pair of limits from the real-part balance at slow and 8 MHz with the gm2 that the supply allows (about 0.03 ns with 0.2 fF at 1.5 times the ideal gm2), and the sizer is to check them together.
-     - A test of the sizer that refuses a pair just outside the balance and takes one just inside, with the sizer (``sizing:sizer``). ``tests/test_coupling.py::test_budget_edges`` holds only the budget of C12 alone.
+     - Fixed. The sizer derives the budget line at slow, 85 C and 8 MHz from the gm2 measured at 12 uA and checks each top end against its own balance, with node 2's lead counted (D7).
+     - ``tests/test_size.py::test_balance_refuses_just_outside`` (the pair, the residual alone and C12 alone, each just inside and just outside) and ``test_balance_matches_the_architecture_example``.
    * - R30
      - In the candidate the node 2 devices of gm1 (2 x 4 um) drain into the z fold, and their gate-drain charge of about 1.3 fF gives 0.43 fF of equivalent C12 through the 1/3 divider. A dummy on the other input carries V1, about 1/35 of V2 and in quadrature, so it cancels almost nothing. Steering the pair off to read C12 also removes the tail's common-mode current.
      - high
-     - Not fixed yet. z is to be taken from the node 1 device's drain where the signs allow, or the node 2 device's charge cancelled through a cmim from a node that carries -V2, with the rest counted in the sizer. predict already reads the candidate's coupling from a copy held at the other end of the control range, in place of a copy with node 2 steered off (``doc/amplitude-loop.md``, predictor).
-     - predict's C12 on the schematic against an AC run of the pair alone, which comes with the sizer and the lead (``sizing:sizer``).
+     - Partly fixed. The signs do not allow z from the node 1 device without a mirror. The pair is half as wide (2 x 2 um) and its wells sit on vdd, which took the tail's drain-junction coupling out of z. The rest is counted in the sizer. predict reads the coupling from a copy held at the other end of the control range.
+     - The sizer's C12 at every point. An AC run of the pair alone against predict's C12 is not written yet.
    * - R31
      - With node 2 held at DC + A before release, a low-pass mean settles to the peak and the detector reads zero at release, so the integral path drives gm1 up for several time constants. In the steady bench, .ic without uic holds node 2 at DC + A while the initial point is solved, and mismatch samples started from the typical state still begin up to 60 mV from their own DC level, 22 % of the amplitude.
      - high
@@ -356,8 +356,78 @@ A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own dec
    * - R32
      - At the top of the range f0 moves 10 % for every 0.04 to 0.05 ns of residual delay, and gm1's delay and the lead move with the loop's control (the fold currents follow it, and the pair's gate capacitance shifts the divider lead by 0.03 to 0.05 ns). Ports measured once at a first control of 1 V, against a settled 0.7 V, miss by about 0.1 ns, or 20 % in f0.
      - high
-     - Partly built. predict measures the ports again at each control of its secant, so the settled model uses ports taken at the solved control (``doc/amplitude-loop.md``, predictor). The cost is not within budget yet, because one itune on the extracted candidate takes 7 min 55 s (case L6).
+     - Partly built. predict measures the ports again at each control of its secant, so the settled model uses ports taken at the solved control (``doc/amplitude-loop.md``, predictor). The cost is not within budget yet, because one itune on the extracted first candidate took 7 min 55 s (case L6). The sizer measures the lead and the loop's range at the settled control of each point.
      - predict at the top of the range against the tune bench at every corner and temperature, once the candidate is the cell. On the first cut the row tune_prediction makes this comparison in every signoff run.
+
+Building the lead
+-----------------
+
+Rows D1 to D11 are failing cases found while the candidate was given its lead and the sizer was written, by the runs named in each row and by reading the sizer's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The tune bench enables the block and reads f0 at 15 us (top) and 40 us (bottom). The candidate's loop settles 100 to 280 us after enable, so the bench found no oscillation at any corner on the schematic (``signoff sim signoff/vdta_osc.toml tune --schematic -D variant=_loop``).
+     - high
+     - Not fixed. The tune bench stays as the specification's bench for the first cut. The start-up presets, not built yet, are to bring the candidate to its state within the bench's window. Until then ``doc/loop_enable.py`` runs the same enable from rest for 400 us at both ends of the range at every corner at 0 and 85 C.
+     - ``doc/loop_enable.py`` with ``tests/test_loop_enable.py`` for its settling and frequency reading.
+   * - D2
+     - R3 carries the whole x- current, and the plain vcm3 follower put about 4 kOhm in series with it. vcm3 swung with node 4, and the swing reached vcm1, gm2's reference, through the shared gate filters. This path added 48 to 180 ps to gm2's delay at 8 MHz, most at the fast corner, and made the needed lead follow the passive corner.
+     - high
+     - Fixed. vcm3 is a super source follower (XMNF3, XMPF3, XMPS3, XMNS3).
+     - ``doc/loop_delay.py`` on the netlist of commit 224a571 and on today's (``doc/amplitude-loop.md``, loop delay).
+   * - D3
+     - gm2's tail node carries V1 / 2, and the tail device's gate-drain capacitance moved nt, which the 20-fold mirror turned into a tail current in quadrature with V1.
+     - high
+     - Fixed. The tail is cascoded (XMNTC), and the itune mirrors are low-voltage cascodes on the tap d13.
+     - ``doc/loop_delay.py``: gm2's delay with nodes 3 and 4 held fell from 289 to 329 ps to 174 to 197 ps at 8 MHz.
+   * - D4
+     - The super source follower's output is inductive, about 4 uH, and with R3 it turned node 4's admittance by -3 degrees at 4 MHz, which moved Vo3 by 3 degrees and put the predicted worst step at 4.4 to 4.9 degrees.
+     - high
+     - Fixed. XC4 (1 pF) on node 4 cancels the inductance, because both terms grow with frequency.
+     - The sizer's node4_deg at 4 MHz (``design/vdta_osc.sizes.toml``), and the steady bench's steps.
+   * - D5
+     - predict reads the loop's ceiling at a control of 2.4 V, but the error amplifier's PMOS input leaves saturation once vctl rises a PMOS threshold above pkf. At slow and 85 C vctl stopped at 1.64 V, below the settled control that predict gave (1.67 V), and the block did not start from enable at 12 uA (an enable run whose output was not kept).
+     - high
+     - Fixed. XRC is 94 kOhm in place of 150 kOhm, so the settled controls are lower, and the sizer reads the ceiling at 1.5 V (``CEILING_CONTROL``). predict's own control range is unchanged.
+     - ``doc/loop_enable.py slow@85=12u``, and the sizer's range check (``tests/test_size.py::test_settled_gain_against_the_ceiling``).
+   * - D6
+     - At the bottom of the range at 85 C the peak detector drooped by about 0.1 V per cycle with its 0.25 uA sink, and the loop squegged: enable runs at fast and slow, whose output was not kept, found a 0.4 MHz envelope and no settled state.
+     - high
+     - Fixed. The detector and target followers sink 0.1 uA (XMNPK, XMNPR).
+     - ``doc/loop_enable.py`` at 0.2 uA at every corner at 0 and 85 C.
+   * - D7
+     - The first-order forms leave node 2's loss out. With R_vx of 10.4 MOhm at fast, 85 C and 12 uA they give 5.9 MHz where predict's model gives 8.97 MHz and the enable transient runs at 10.4 MHz, so a sizer on the plain forms refused a top that the block reaches.
+     - high
+     - Fixed. The sizer counts node 2's loss as a lead of 1 / (w^2 C2 R_vx) at the budget's frequency, in the budget and in the lead's target.
+     - ``tests/test_size.py::test_node2_loss_counts_as_lead``, and ``test_first_order_at_a_point_of_the_candidate``, which holds predict's settled gm1 R1 and f0 to the forms with this term.
+   * - D8
+     - The sizer's first lead rule scaled the capacitors by tau1 alone. The capacitors also load the node 2 follower and change node 2's loss, so the proposed side swung from 4.8 to 4.4, 4.1 and 4.6 um on successive runs. With the whole effective residual the rule still proposes 4.6 um from 4.1 um, because it cancels the residual at slow and 85 C, while node 2's lead is largest at fast and 85 C. At 4.6 um fast and 85 C is over-cancelled further, the loop's control rose to about 1.06 V and the supply reached 406 uA (an enable run of ``doc/loop_enable.py`` on that netlist, whose output was not kept).
+     - high
+     - Not fixed. The lead is taken as the whole effective residual that the capacitors remove, but the rule still takes one point. The netlist keeps 4.1 um, on which every check of the sizer passes. A rule that weighs the most over-cancelled point against the least budget margin, or the trimmed lead of R28, is the fix.
+     - ``tests/test_candidate_sizes.py::test_lead_matches_the_file`` fails, as the listed miss ``miss:candidate_lead``. The other tests of that file hold R1, C1, C2, R2 and R3 to the sizing file.
+   * - D9
+     - predict's f0 on the candidate is 3 to 17 % below the enable transients at the top of the range, and at 4 MHz at tt its settled control was 0.13 V low, so the steady bench's run from the predicted state drifted by 2.2 to 3.4 % and printed nan. The cause is not found yet. predict also drops a negative node 2 conductance (R_vx set to infinity), which would bias it the other way.
+     - high
+     - Not fixed.
+     - ``doc/loop_enable.py`` against the sizer's f0 (``doc/amplitude-loop.md``, predictor), and the steady bench on the candidate.
+   * - D10
+     - Reading the sizer: k_min takes the copy's delay against gm1's own output rather than its own phase on the Vo4 to Vo1 step, the R1 fault copy divides all of node 1's conductance by ten rather than R1 alone, the joint budget is checked at the top of the range only, and its gm2 is the one measured at 12 uA rather than one derived from the supply.
+     - medium
+     - Not fixed. Listed in the reason of ``sizing:sizer``.
+     - None yet.
+   * - D11
+     - After the fold, the vcm3 return and the control gain had grown, an enable run at fast and 85 C drew 406 uA at 12 uA with the lead at 4.6 um, over the specification's 400 uA. The gm1 currents follow the loop's control, and the control is highest where the lead over-cancels.
+     - high
+     - Not fixed. With the lead at 4.1 um the same point draws 400 uA, at the limit with no margin. Cuts of the copy pair, the input followers, the fold's fixed current, the vcm1 follower and the PMOS reference of gm2's loads were tried and taken back, because each moved node 2's loss or C12 enough to over-cancel the loop at 85 C (control up to 1.45 V and 413 to 419 uA in enable runs whose output was not kept), and the input followers at 4 uA stopped the block. The supply needs the trimmed lead, which holds the control, or a gm2 with more gm per current.
+     - The supply column of ``doc/loop_enable.py`` at 12 uA at every corner at 0 and 85 C (``doc/amplitude-loop.md``, range over itune).
 
 Review of commit 32f21e9
 ------------------------

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from sizing import kit, predict  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
-ITUNE = 3.17e-6
+ITUNE = 0.94e-6
 CONTROLS = (0.0, 0.5, 1.0, 1.5, 2.0)
 
 DECK = """* vdta_osc_loop z balance, nodes 1 and 2 held at vcm1

@@ -1,5 +1,5 @@
-"""Corner table of doc/amplitude-loop.md: the loop's settled state at 4 MHz, a transient from it, and the
-range of gm1 R1 that the loop can set.
+"""The loop's settled state at 4 MHz at each corner, a transient from it, and the range of gm1 R1 that the loop
+can set.
 
 A second transient runs at itune corrected by the first run's f0 on the predicted slope, as the steady bench's
 probe does; THD and the phase steps are those of the second run. The corners run at the same time, one thread each.
@@ -17,9 +17,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sizing import bench, operating, predict, waveform  # noqa: E402
+from sizing.size import gain_range  # noqa: E402
 
 FOLDER = Path("build/predict/loop")
-BRACKETS = {"tt": (2.2e-6, 3.0e-6), "slow": (6e-6, 10e-6), "fast": (1.4e-6, 1.9e-6)}
+BRACKETS = {"tt": (0.8e-6, 1.1e-6), "slow": (1.1e-6, 1.5e-6), "fast": (0.6e-6, 0.85e-6)}
 TARGET = 4e6
 NAMES = ["vo1", "vo2", "vo3", "vo4", "vctl"]
 
@@ -36,16 +37,6 @@ def predicted_steps(rows, itune):
     phases = [low + weight * (high - low) for low, high in zip(rows[0].phases, rows[1].phases)]
     order = phases + phases[:1]
     return [(order[index] - order[index + 1]) % 360 for index in range(4)]
-
-
-def gain_range(netlist, point, itune, iref, folder):
-    """gm1 R1 of the small signal at the floor (control 0) and at the ceiling (control at vdd)."""
-    ends = []
-    for name, control in (("floor", 0.0), ("ceiling", point.vdd)):
-        ports = predict.measure(netlist, point, itune, iref, folder / name, (), control)
-        model = predict.local(ports, TARGET)
-        ends.append(model.gm1 * model.r1)
-    return ends
 
 
 def transient(template, point, folder, netlist, start):
@@ -70,11 +61,14 @@ def corner_row(netlist, name):
     start = bench.between(low, high, itune)
     settled = rows[0].scale * rows[0].model.gm1 * rows[0].model.r1
     settled += (rows[1].scale * rows[1].model.gm1 * rows[1].model.r1 - settled) * math.log(itune / low.itune) / math.log(high.itune / low.itune)
-    floor, ceiling = gain_range(netlist, point, itune, iref, folder)
+    floor, ceiling = gain_range(netlist, point, itune, iref, folder, TARGET, (0.0, point.vdd))
 
-    _, _, first = transient(template, point, folder / "run", netlist, start)
-    corrected = bench.between(low, high, itune * (TARGET / first.f0) ** (1 / slope))
-    time, vectors, found = transient(template, point, folder / "probe", netlist, corrected)
+    try:
+        _, _, first = transient(template, point, folder / "run", netlist, start)
+        corrected = bench.between(low, high, itune * (TARGET / first.f0) ** (1 / slope))
+        time, vectors, found = transient(template, point, folder / "probe", netlist, corrected)
+    except waveform.NotOscillating as reason:
+        return f"| {name} | {1e6 * itune:.3g} | {start.f0 / 1e6:.3f} | not settled: {reason} |" + " |" * 11
     window = (found.f0, found.start, found.stop)
     thd = waveform.thd_pct(time, vectors["vo1"], *window)
     steps = waveform.phase_steps(time, vectors, *window)

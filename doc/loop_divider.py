@@ -1,4 +1,4 @@
-"""Lag of gm1's input dividers in the loop candidate at 4 MHz, with and without the 40 fF lead capacitors,
+"""Lag of gm1's input dividers in the loop candidate at 4 MHz, with and without the lead capacitors,
 for doc/amplitude-loop.md. Nodes 1 and 2 are held at vcm1, and each in turn carries the AC drive.
 
     build/venv/bin/python doc/loop_divider.py [CORNER, tt by default]
@@ -17,7 +17,7 @@ from sizing import kit, predict  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_divider")
-ITUNE = 3.17e-6
+ITUNE = 0.94e-6
 FREQUENCY = 4e6
 # 20 kOhm over 10 kOhm
 THEVENIN = 20e3 * 10e3 / 30e3

@@ -1,9 +1,11 @@
 """Settling of the amplitude loop from enable, for doc/amplitude-loop.md: every node at 0 V (uic, as in the tune
-bench), en released at 1 us.
+bench), en released at 1 us. f0 is taken over the last cycles of the run, and the supply current, which takes in
+the iref and itune sources, over its last 10 us.
 
-    build/venv/bin/python doc/loop_enable.py [CORNER[=ITUNE] ...]
+    build/venv/bin/python doc/loop_enable.py [CORNER[@TEMP][=ITUNE] ...]
 
-Without an itune, a corner runs at the itune of the corner table in doc/amplitude-loop.md.
+Without a temperature a corner runs at its own, and without an itune at the itune of the corner table in
+doc/amplitude-loop.md.
 """
 
 import sys
@@ -22,9 +24,10 @@ FOLDER = Path("build/predict/loop_enable")
 # first-run itune of the corner table in doc/amplitude-loop.md
 ITUNE = {"tt": 3.17e-6, "slow": 7.36e-6, "fast": 1.55e-6}
 ENABLE = 1e-6
-STOP = 200e-6
+STOP = 400e-6
 BAND = 0.02
 FINAL_CYCLES = 20
+JOBS = 6
 
 DECK = """* vdta_osc_loop from rest, en released at {enable:g}
 {header}.include "{root}/design/operating.sp"
@@ -42,7 +45,7 @@ Cl4 vo4 0 50f
 .control
 set num_threads=1
 tran 2n {stop:g} uic
-wrdata enable.txt v(vo2) v(x1.vctl)
+wrdata enable.txt v(vo2) v(x1.vctl) i(Vdd)
 .endc
 .end
 """
@@ -73,27 +76,39 @@ def settling(time, value, enable=ENABLE, band=BAND):
     return settled - enable, final
 
 
+def frequency(time, value):
+    """Mean frequency of the last FINAL_CYCLES cycles."""
+    late = time >= time[-1] - (time[-1] - ENABLE) / 4
+    crossings = waveform.rising_crossings(time, value, float(np.mean(value[late])))
+    if len(crossings) < FINAL_CYCLES + 1:
+        raise waveform.NotOscillating(f"{len(crossings)} rising crossings")
+    return FINAL_CYCLES / (crossings[-1] - crossings[-1 - FINAL_CYCLES])
+
+
 def run(case):
-    corner, _, given = case.partition("=")
+    where, _, given = case.partition("=")
+    corner, _, temp = where.partition("@")
     itune = operating.number(given) if given else ITUNE[corner]
-    point = predict.corner(corner)
+    point = predict.corner(corner, float(temp) if temp else None)
     folder = FOLDER / case.replace("=", "_")
     text = DECK.format(enable=ENABLE, header=predict.header(point, NETLIST), root=ROOT, itune=itune, stop=STOP)
     path = bench.simulate(text, folder, "enable.sp", "enable.txt")
-    time, vectors = waveform.read_wrdata(path, ["vo2", "vctl"])
+    time, vectors = waveform.read_wrdata(path, ["vo2", "vctl", "idd"])
     try:
         took, amplitude = settling(time, vectors["vo2"])
     except waveform.NotOscillating as reason:
-        return f"| {corner} | {1e6 * itune:.3g} | not settled: {reason} | | |"
+        return f"| {corner} | {point.temp:g} | {1e6 * itune:.3g} | not settled: {reason} | | | | |"
     late = time >= time[-1] - 10e-6
-    return (f"| {corner} | {1e6 * itune:.3g} | {1e6 * took:.1f} | {amplitude:.3f} "
-            f"| {float(np.mean(vectors['vctl'][late])):.3f} |")
+    return (f"| {corner} | {point.temp:g} | {1e6 * itune:.3g} | {1e6 * took:.1f} "
+            f"| {frequency(time, vectors['vo2']) / 1e6:.3f} | {amplitude:.3f} "
+            f"| {float(np.mean(vectors['vctl'][late])):.3f} | {-1e6 * float(np.mean(vectors['idd'][late])):.0f} |")
 
 
 def main(corners):
-    print("| Corner | itune (uA) | settled to 2 % after enable (us) | Vo2 (V) | control (V) |")
-    print("|---|---|---|---|---|")
-    with ThreadPoolExecutor(len(corners)) as pool:
+    print("| Corner | Temp (C) | itune (uA) | settled to 2 % after enable (us) | f0 (MHz) | Vo2 (V) | control (V) "
+          "| supply (uA) |")
+    print("|---|---|---|---|---|---|---|---|")
+    with ThreadPoolExecutor(min(len(corners), JOBS)) as pool:
         for line in pool.map(run, corners):
             print(line)
 

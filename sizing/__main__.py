@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from sizing import gmid, kit, operating, predict, tables
+from sizing import gmid, kit, operating, predict, size, tables
 
 
 class Usage(ValueError):
@@ -75,10 +75,27 @@ def prediction(argv):
     return 0
 
 
+def sizes(argv):
+    parser = Parser(prog="sizing size")
+    parser.add_argument("netlist")
+    parser.add_argument("--limits", default=str(predict.LIMITS.relative_to(predict.ROOT)))
+    parser.add_argument("--out", default="design/vdta_osc.sizes.toml")
+    parser.add_argument("--folder", default="build/size")
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise Usage(f"--jobs {args.jobs} must be at least 1")
+
+    size.size(args.netlist, args.limits, args.out, args.folder, args.jobs)
+    print(f"wrote {args.out}")
+    return 0
+
+
 STEPS = {
     "tables": (tables.main, "gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at every corner and temperature"),
     "lookup": (lookup, "one point of a gm/ID table, from a device, corner, temperature, L and bias"),
     "predict": (prediction, "the oscillation of a netlist over an itune range, from equation (5) with measured ports"),
+    "size": (sizes, "passives, k and the loop's lead from the specification and predict's measurements, into a sizing file"),
 }
 
 
@@ -98,7 +115,7 @@ def main(argv):
         return 2
     try:
         return STEPS[argv[0]][0](argv[1:])
-    except (Usage, gmid.OutOfGrid, gmid.TableError, predict.PredictError, kit.SpiceError) as error:
+    except (Usage, gmid.OutOfGrid, gmid.TableError, predict.PredictError, kit.SpiceError, size.SizeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

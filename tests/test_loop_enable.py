@@ -63,3 +63,14 @@ def test_dead_line_fails():
     time = np.arange(0.0, 60e-6, STEP)
     with pytest.raises(waveform.NotOscillating, match="rising crossings"):
         loop_enable.settling(time, np.full_like(time, 1.65), ENABLE)
+
+
+def test_frequency_of_the_last_cycles():
+    time, value = wave(lambda t: 0.35 + 0 * t)
+    assert loop_enable.frequency(time, value) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_needs_the_cycles():
+    time, value = wave(lambda t: 0.35 * (t < 2e-6))
+    with pytest.raises(waveform.NotOscillating, match="rising crossings"):
+        loop_enable.frequency(time, value)

@@ -66,6 +66,12 @@ The step `predict` takes any netlist that holds vdta_osc with the cell's ports (
 
 It reads the corner's process, supply, resistor and capacitor sections from signoff/vdta_osc.limits.toml, measures the port admittances and the large-signal gm1 of the netlist in ngspice, and writes CSV on standard output with one row for each itune: f0, the Vo2 amplitude, the settled gm1 R1', the growth rate and damping at enable, k, the parameters of equation (5), the four output phases and amplitudes, the DC level of every output and, for a cell with the amplitude loop, its control and detector levels. doc/predictor.md lists every column and explains the method and its accuracy. The tune bench runs it on its own extracted netlist and prints the prediction errors, and the cycle-averaged Vo2 level of each end beside predict's.
 
+The step `size` is the sizer's first form. It runs predict on the loop candidate at every corner at 0 and 85 C and at both ends of the itune range, measures the lead of gm1's input on a copy without the lead capacitors, finds itune for 4 MHz at each corner, and writes design/vdta_osc.sizes.toml:
+
+    build/venv/bin/python -m sizing size design/vdta_osc_loop.spice --jobs 8
+
+It sizes R1 for k = 28 at tt and the lead capacitors for the delay at the top of the range at the slow corner, and copies C1, C2, R2 and R3 from the netlist. It refuses in one line, with exit status 2 and the sizing file left as it was, when the residual delay and C12 at the top of the range leave the joint budget at 8 MHz, when the settled gm1 R1 leaves the loop's range, when the loop could restore the R1 fault, or when k at 4 MHz leaves its phase window. The figures behind a refusal go to build/size/refused.toml. doc/amplitude-loop.md gives the run on the candidate.
+
 pygmid reads the tables and interpolates the capacitances and voltages. Currents, conductances and noise densities are interpolated by the tool on a log scale, because pygmid's linear interpolation reads ID up to 264 % high in weak and moderate inversion between two VSB points of the grid (doc/gmid.md, checks against a second simulation).
 
 ## Layout
@@ -75,7 +81,7 @@ pygmid reads the tables and interpolates the capacitances and voltages. Currents
 | design/ | the hand-written schematic netlist vdta_osc.spice, which LVS compares, and the hand-written candidate vdta_osc_loop.spice with the amplitude loop |
 | layout/ | the KLayout Python generator of the whole block |
 | benches/ | ngspice decks |
-| sizing/ | the Python package: the first-cut hand calculation, the gm/ID tables, the lookup command and the predictor |
+| sizing/ | the Python package: the first-cut hand calculation, the gm/ID tables, the lookup command, the predictor and the sizer |
 | veriloga/ | the Verilog-A ZC-VDTA of hybrid matrix (1) with the positive copy, and a behavioural vdta_osc built on it, a view for the tool that is never signed off |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests |
