@@ -414,10 +414,10 @@ Rows D1 to D11 are failing cases found while the candidate was given its lead an
      - Not fixed. The lead is taken as the whole effective residual that the capacitors remove, but the rule still takes one point. The netlist keeps 4.1 um, on which every check of the sizer passes. A rule that weighs the most over-cancelled point against the least budget margin, or the trimmed lead of R28, is the fix.
      - ``tests/test_candidate_sizes.py::test_lead_matches_the_file`` fails, as the listed miss ``miss:candidate_lead``. The other tests of that file hold R1, C1, C2, R2 and R3 to the sizing file.
    * - D9
-     - predict's f0 on the candidate is 3 to 17 % below the enable transients at the top of the range, and at 4 MHz at tt its settled control was 0.13 V low, so the steady bench's run from the predicted state drifted by 2.2 to 3.4 % and printed nan. The cause is not found yet. predict also drops a negative node 2 conductance (R_vx set to infinity), which would bias it the other way.
+     - predict's f0 on the candidate is 0.7 to 16 % below the enable transients at the top of the range, most at fast. At 4 MHz its control agrees within 8 mV and its f0 within 1.7 %, but its Vo2 is 19 % high at tt (0.270 against 0.221 V), and at slow the run from the predicted state still drifted by 4.7 % after 12 us, so the steady bench printed nan there. The cause is not found yet. predict also drops a negative node 2 conductance (R_vx set to infinity), which would bias it the other way.
      - high
      - Not fixed.
-     - ``doc/loop_enable.py`` against the sizer's f0 (``doc/amplitude-loop.md``, predictor), and the steady bench on the candidate.
+     - ``doc/loop_enable.py`` against the sizer's f0, and ``doc/loop_corners.py`` and the steady bench at 4 MHz (``doc/amplitude-loop.md``, settled state and predictor).
    * - D10
      - Reading the sizer: k_min takes the copy's delay against gm1's own output rather than its own phase on the Vo4 to Vo1 step, the R1 fault copy divides all of node 1's conductance by ten rather than R1 alone, the joint budget is checked at the top of the range only, and its gm2 is the one measured at 12 uA rather than one derived from the supply.
      - medium

@@ -121,7 +121,11 @@ The tune bench itself cannot judge the candidate yet. It reads f0 at 15 us after
 | slow | | | nan | | nan | | |
 | fast | 0.713 | 4.001 | 2.45 | 90.20, 90.50, 91.75, 87.55 | 3.12 | 0.244 / 0.256 | 8.9 |
 
-At tt and fast one probe lands within 0.03 % of 4 MHz (design review R27), and the phase error matches the sizer's predicted worst step within 0.01 degrees at tt and 0.03 degrees at fast. The worst step is Vo4 to Vo1, where the k term and node 3 add. At slow the run drifted by -4.7 % over its last ten cycles, so the guard printed nan. At tt the amplitude settled 19 % below predict's, because predict's settled control is low on this netlist (D9), and the run is still on its way to the loop's state. THD at fast is 3.12 %, over the specification's 3 %, at Vo2 of 0.244 V. The phase row holds at both corners that settled, with 0.55 to 0.80 degrees left for mismatch.
+At tt and fast one probe lands within 0.03 % of 4 MHz (design review R27), and the phase error matches the sizer's predicted worst step within 0.01 degrees at tt and 0.03 degrees at fast. The worst step is Vo4 to Vo1, where the k term and node 3 add. At slow the run drifted by -4.7 % over its last ten cycles, so the guard printed nan.
+
+`build/venv/bin/python doc/loop_corners.py` repeats these runs with its own probe and also reads gm1 R1 with the control held at 0 V and at vdd. It gives the same steps at tt and fast and the same drift at slow. predict's phase error from its output phases is 2.22 and 2.47 degrees against 2.20 and 2.45 in the runs, and its control 1.234 and 1.093 V against 1.238 and 1.101 V. With the control at vdd, gm1 R1 reaches 1.88 at tt and 2.35 at fast, and at 0 V it is 0.17 and 0.18.
+
+At tt the amplitude settled 19 % below predict's, although the control agrees, so predict's detector target is off on this netlist (D9). THD at fast is 3.12 %, over the specification's 3 %, at Vo2 of 0.244 V. The phase row holds at both corners that settled, with 0.55 to 0.80 degrees left for mismatch.
 
 ## Mismatch
 
@@ -139,7 +143,7 @@ The z node balance rests on mirrors of a few microamps, and under mismatch it mo
 
 predict finds the loop's state for each itune. It holds the control net vctl with a source in every deck, measures the ports at a first control of 1 V, runs the detector with node 2 driven by sines of 0.15 to 0.45 V at the predicted f0 and every other node held, and takes the amplitude at which the error amplifier's current into the held control is zero. A DC sweep of gm1 at nine controls gives the describing-function gm1 at that amplitude, and a secant on the control, with the ports measured again at each step, finds where it equals the gm1 that equation (5) needs. Below the range the loop rests at its floor and the amplitude is that at which the floor's gm1 limits. The coupling that bypasses gm1 is read from a copy held at the other end of the control range. A lead of gm1 is modelled as a zero.
 
-Against the enable runs above, predict's f0 (the sizer's table) is 0.4 to 5.6 % off at the bottom of the range and 0.7 to 16 % low at the top, most at fast, where node 2's lead is largest. At 4 MHz at tt its Vo2 was 19 % high against the steady run. The cause is not found yet (design review D9). One row takes about 50 s on one thread on the schematic.
+Against the enable runs above, predict's f0 (the sizer's table) is 0.4 to 5.6 % off at the bottom of the range and 0.7 to 16 % low at the top, most at fast, where node 2's lead is largest. At 4 MHz its f0 is 1.5 to 1.7 % low and its control within 8 mV of the runs' (``doc/loop_corners.py``), but its Vo2 is 19 % high at tt and 5 % at fast. The cause is not found yet (design review D9). One row takes about 50 s on one thread on the schematic.
 
 ## Status
 
