@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sizing import bench, kit, operating, predict, waveform  # noqa: E402
+from sizing import bench, kit, operating, predict, size, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "steady.sp"
@@ -24,7 +24,6 @@ CACHE = Path("build/steady")
 
 TARGET = 4e6
 TOLERANCE = 0.01
-GUESS = {"tt": 0.9e-6, "slow": 1.25e-6, "fast": 0.72e-6}
 BRACKET = (0.8, 1.25)
 HARMONICS = 9
 
@@ -73,6 +72,14 @@ def bracket(predictor, guess, limits):
             f"4 MHz lies outside the predicted {low.f0 / 1e6:.4g} to {high.f0 / 1e6:.4g} MHz "
             f"for itune {1e6 * low.itune:.3g} to {1e6 * high.itune:.3g} uA")
     return low, high
+
+
+def guess(corner):
+    """The sizer's itune for 4 MHz at a corner, where the bracket starts."""
+    found = size.itune_for_4mhz()
+    if corner not in found:
+        raise bench.BenchError(f"no starting itune for corner {corner}")
+    return found[corner]
 
 
 def predictor(netlist, point, folder):
@@ -213,13 +220,11 @@ def main():
 
     # a mismatch sample reads the typical prediction that the corner run or the first sample left
     try:
-        if point.name not in GUESS:
-            raise bench.BenchError(f"no starting itune for corner {point.name}")
         tuning = operating.read()
         limits = (tuning["itune_low"], tuning["itune_high"])
         compute = predictor(netlist, point, folder)
-        low, high = cached(cache_key(netlist, point), lambda: bracket(compute, GUESS[point.name], limits))
-    except (bench.BenchError, predict.PredictError) as error:
+        low, high = cached(cache_key(netlist, point), lambda: bracket(compute, guess(point.name), limits))
+    except (bench.BenchError, predict.PredictError, size.SizeError) as error:
         print(f"predict: {error}")
         report({})
         return 0

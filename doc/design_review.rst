@@ -81,7 +81,7 @@ Findings
      - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
      - high
      - A triode degeneration takes its gate from the sources' common mode through a level shift, so that the loop sets its overdrive and the signal does not.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 is 1.35 % at tt and 3.12 % at fast on the schematic at 4 MHz in the steady bench, and nan at slow, where the run still drifted (``doc/amplitude-loop.md``, settled state). The steady bench's thd row stays listed until the candidate is the cell.
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``), not signed off yet. It uses no triode degeneration: the pair sees a third of each input through resistive dividers and the loop sets its tail, so no gate sees the sources' common mode. THD at Vo1 is 1.35 % at tt and 3.13 % at fast on the schematic at 4 MHz in the steady bench, and nan at slow, where the run still drifted (``doc/amplitude-loop.md``, settled state). The steady bench's thd row stays listed until the candidate is the cell.
    * - R14
      - gm1 R1 = 5 at enable at the slow corner needs 42 uA on the z side, against the first cut's fixed 6 uA fold sink and 4.5 uA load. Node 1 goes to its limit, node 2 would sit about 1.6 V off against a 0.42 V window, and nothing oscillates.
      - high
@@ -91,7 +91,7 @@ Findings
      - A 5 / 2 um pair with a start-up gain of 5, held by the loop at Vo2 = 0.35 V, gives 3.2, 4.3 and 4.8 % of third harmonic at Vo1 at slow, typical and fast, against the specification's 3 %.
      - high
      - The start-up gain comes from a boost that the loop removes, so that the steady pair keeps its overdrive, or the sizer caps Vo2 where the steady pair stays linear.
-     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to gm1 R1 of 0.95 to 1.22 at 1.5 V of control, and 1.2 to 1.8 at 2.4 V (the sizer's ceiling and reach), while the pair sees only a third of Vo2. THD at Vo1 is 1.35 % at tt and 3.12 % at fast in the steady bench (``doc/amplitude-loop.md``, settled state). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``). The sizer does not estimate THD yet (``sizing:sizer``).
+     - Built in the candidate ``design/vdta_osc_loop.spice`` (``doc/amplitude-loop.md``). The loop raises the tail up to gm1 R1 of 0.95 to 1.22 at 1.5 V of control, and 1.2 to 1.8 at 2.4 V (the sizer's ceiling and reach), while the pair sees only a third of Vo2. THD at Vo1 is 1.35 % at tt and 3.13 % at fast in the steady bench (``doc/amplitude-loop.md``, settled state). The thd row stays listed until the candidate is the cell (``vdta_osc:spec:thd``). The sizer does not estimate THD yet (``sizing:sizer``).
    * - R16
      - At a start-up gain of 5 each start-up clips node 2, and the loop must cut gm1 by about 25. In an envelope model the loop settles in 3.9 to 36 us depending on its form, plus about 1.5 us of bias wake-up, while ln 9 / sigma gives 1.5 us, 4 to 20 times short.
      - high
@@ -332,7 +332,7 @@ A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own dec
      - Without the lead, f0 moves as itune to the power 0.12 near 4 MHz. predict's f0 at tt was 4 % low, which put itune at 3.17 uA, where the candidate runs at 4.18 MHz, while 4 MHz needs about 2.26 uA. One correction probe on a square-root law overshoots again.
      - medium
      - Partly fixed. With the lead f0 moves as itune to about the power 0.5 near 4 MHz again (the sizer's 4 MHz search at each corner). predict's own f0 error on the candidate remains (D9). The steady bench's probe takes the slope between predict's two itune points, and the bench prints the f0 and itune it ran at (f0_mhz, itune_ua).
-     - The steady bench on the candidate: one probe lands at 4.0011 MHz at tt and 4.0010 MHz at fast, and the slow run drifted, so it printed nan (``doc/amplitude-loop.md``, settled state). ``tests/test_steady.py::test_one_probe_beyond_one_percent`` and ``test_never_a_second_probe`` check the probe.
+     - The steady bench on the candidate: one probe lands at 3.9995 MHz at tt and 3.9999 MHz at fast, and the slow run drifted, so it printed nan (``doc/amplitude-loop.md``, settled state). ``tests/test_steady.py::test_one_probe_beyond_one_percent`` and ``test_never_a_second_probe`` check the probe.
    * - R28
      - The transconductor delays follow temperature (gm over Cgg is 13 to 26 % higher at 0 C than at 85 C, and within 3 % between ss and ff at 85 C), while a lead of rppd and cmim follows the passive corner (0.81 to 1.20) and hardly the temperature. A lead of 1.1 ns sized at slow and 85 C leaves +0.36 ns at fast and 85 C, where the top of the range falls to 6.3 to 7.1 MHz, and -0.18 ns at slow and 0 C, where the loop would need gm1 R1 of 5 to 6.5.
      - high

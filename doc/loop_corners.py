@@ -16,11 +16,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sizing import bench, operating, predict, waveform  # noqa: E402
-from sizing.size import gain_range  # noqa: E402
+from sizing import bench, operating, predict, size, waveform  # noqa: E402
 
 FOLDER = Path("build/predict/loop")
-BRACKETS = {"tt": (0.8e-6, 1.1e-6), "slow": (1.1e-6, 1.5e-6), "fast": (0.6e-6, 0.85e-6)}
+# predict's two itune values, either side of the sizer's itune for 4 MHz
+BRACKET = (0.85, 1.15)
 TARGET = 4e6
 NAMES = ["vo1", "vo2", "vo3", "vo4", "vctl"]
 
@@ -48,7 +48,7 @@ def transient(template, point, folder, netlist, start):
 
 
 def corner_row(netlist, name):
-    itunes = BRACKETS[name]
+    itunes = tuple(size.itune_for_4mhz()[name] * factor for factor in BRACKET)
     iref = operating.read()["iref_nom"]
     template = (Path(__file__).resolve().parents[1] / "benches" / "steady.sp").read_text()
     point = predict.corner(name)
@@ -61,7 +61,7 @@ def corner_row(netlist, name):
     start = bench.between(low, high, itune)
     settled = rows[0].scale * rows[0].model.gm1 * rows[0].model.r1
     settled += (rows[1].scale * rows[1].model.gm1 * rows[1].model.r1 - settled) * math.log(itune / low.itune) / math.log(high.itune / low.itune)
-    floor, ceiling = gain_range(netlist, point, itune, iref, folder, TARGET, (0.0, point.vdd))
+    floor, ceiling = size.gain_range(netlist, point, itune, iref, folder, TARGET, (0.0, point.vdd))
 
     try:
         _, _, first = transient(template, point, folder / "run", netlist, start)
@@ -88,8 +88,8 @@ def main(netlist):
           "| control predicted / run (V) | Vo2 predicted / run (V) | gm1 R1 settled | floor | ceiling | THD Vo1 (%) "
           "| phase error predicted / run (deg) | steps run (deg) | drift (%) |")
     print("|" + "---|" * 15)
-    with ThreadPoolExecutor(len(BRACKETS)) as pool:
-        for line in pool.map(lambda name: corner_row(netlist, name), BRACKETS):
+    with ThreadPoolExecutor(len(size.CORNERS)) as pool:
+        for line in pool.map(lambda name: corner_row(netlist, name), size.CORNERS):
             print(line, flush=True)
 
 

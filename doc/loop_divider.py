@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sizing import kit, predict  # noqa: E402
+from sizing import kit, predict, size  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_divider")
@@ -21,7 +21,6 @@ ITUNE = 0.94e-6
 FREQUENCY = 4e6
 # 20 kOhm over 10 kOhm
 THEVENIN = 20e3 * 10e3 / 30e3
-LEADS = ("XCPT", "XCMT")
 
 DECK = """* vdta_osc_loop divider taps, nodes 1 and 2 held at vcm1
 {header}.include "{root}/design/operating.sp"
@@ -53,13 +52,6 @@ print real(minus) imag(minus)
 """
 
 
-def without_leads(text):
-    kept = [line for line in text.splitlines() if line.split()[:1] not in ([name] for name in LEADS)]
-    if len(kept) != len(text.splitlines()) - len(LEADS):
-        raise SystemExit(f"{NETLIST}: not exactly one line for each of {', '.join(LEADS)}")
-    return "\n".join(kept) + "\n"
-
-
 def ratios(log):
     """The two tap ratios from the printed real and imaginary parts."""
     found = {}
@@ -80,12 +72,14 @@ def main(corner):
     point = predict.corner(corner)
     folder = FOLDER / corner
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "no_lead.spice"
-    copy.write_text(without_leads(NETLIST.read_text()))
+    try:
+        copy = size.without_lead(NETLIST, folder)
+    except size.SizeError as error:
+        raise SystemExit(str(error)) from None
     print(f"{corner}, itune {1e6 * ITUNE:g} uA, {FREQUENCY / 1e6:g} MHz")
     print("| netlist | tap | gain | lag (ns) | load at 6.7 kOhm (fF) |")
     print("|---|---|---|---|---|")
-    for label, netlist in (("as drawn", NETLIST), ("without XCPT, XCMT", copy.resolve())):
+    for label, netlist in (("as drawn", NETLIST), (f"without {', '.join(size.LEAD)}", copy)):
         deck = DECK.format(header=predict.header(point, netlist), root=ROOT, vdd=point.vdd, itune=ITUNE,
                            frequency=FREQUENCY)
         log = kit.run(deck, folder, "lead" if netlist == NETLIST else "no_lead")

@@ -4,8 +4,8 @@ the iref and itune sources, over its last 10 us.
 
     build/venv/bin/python doc/loop_enable.py [CORNER[@TEMP][=ITUNE] ...]
 
-Without a temperature a corner runs at its own, and without an itune at the itune of the corner table in
-doc/amplitude-loop.md.
+Without a temperature a corner runs at its own, and without an itune at the sizer's itune for 4 MHz
+(design/vdta_osc.sizes.toml).
 """
 
 import sys
@@ -17,12 +17,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sizing import bench, operating, predict, waveform  # noqa: E402
+from sizing import bench, operating, predict, size, waveform  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_enable")
-# first-run itune of the corner table in doc/amplitude-loop.md
-ITUNE = {"tt": 3.17e-6, "slow": 7.36e-6, "fast": 1.55e-6}
 ENABLE = 1e-6
 STOP = 400e-6
 BAND = 0.02
@@ -88,7 +86,7 @@ def frequency(time, value):
 def run(case):
     where, _, given = case.partition("=")
     corner, _, temp = where.partition("@")
-    itune = operating.number(given) if given else ITUNE[corner]
+    itune = operating.number(given) if given else size.itune_for_4mhz()[corner]
     point = predict.corner(corner, float(temp) if temp else None)
     folder = FOLDER / case.replace("=", "_")
     text = DECK.format(enable=ENABLE, header=predict.header(point, NETLIST), root=ROOT, itune=itune, stop=STOP)
@@ -114,4 +112,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or list(ITUNE))
+    main(sys.argv[1:] or list(size.CORNERS))

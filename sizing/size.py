@@ -22,6 +22,7 @@ LEAD = ("XCPT", "XCMT")
 RESISTOR = "rppd"
 CAPACITOR = "cap_cmim"
 
+SIZES = Path(__file__).resolve().parents[1] / "design" / "vdta_osc.sizes.toml"
 TONE = 4e6
 # f0 levels off at the top of the range, so the 4 MHz point is searched for until it lands this close
 TONE_TOLERANCE = 0.01
@@ -282,8 +283,8 @@ def snapshot(path, folder):
 
 
 def without_lead(path, folder):
-    """A copy of the netlist with the lead's capacitors removed."""
-    kept, dropping = [], False
+    """A copy of the netlist with the lead's capacitors removed, each exactly once."""
+    kept, dropped, dropping = [], [], False
     for line in Path(path).read_text(errors="replace").splitlines(keepends=True):
         if line.lstrip().startswith("+"):
             if not dropping:
@@ -291,8 +292,12 @@ def without_lead(path, folder):
             continue
         words = line.split()
         dropping = bool(words) and words[0].upper() in LEAD
-        if not dropping:
+        if dropping:
+            dropped.append(words[0].upper())
+        else:
             kept.append(line)
+    if sorted(dropped) != sorted(LEAD):
+        raise SizeError(f"{path}: not exactly one line for each of {', '.join(LEAD)}")
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "without_lead.spice"
     copy.write_text("".join(kept))
@@ -760,6 +765,15 @@ def text(sizing):
             figures[f"{ENDS[-1]}_margin"] = margins[(corner, temp)]
             out += [""] + lines(f"corner.{name}.{key(temp)}", figures)
     return "\n".join(out) + "\n"
+
+
+def itune_for_4mhz(path=SIZES):
+    """itune of each corner's 4 MHz point, from a sizing file."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        return {name: 1e-6 * float(table["corner"][name]["itune_4mhz_ua"]) for name in CORNERS}
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{path}: no itune_4mhz_ua for every corner ({error})") from None
 
 
 def write(path, content):

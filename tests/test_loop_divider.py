@@ -36,15 +36,3 @@ def test_missing_or_garbled_ratio_fails(log):
     with pytest.raises((SystemExit, ValueError)):
         loop_divider.ratios(log)
 
-
-def test_both_leads_removed():
-    text = loop_divider.NETLIST.read_text()
-    kept = loop_divider.without_leads(text)
-    assert len(kept.splitlines()) == len(text.splitlines()) - 2
-    assert not any(line.split()[:1] in (["XCPT"], ["XCMT"]) for line in kept.splitlines())
-
-
-def test_netlist_without_a_lead_fails():
-    text = "\n".join(line for line in loop_divider.NETLIST.read_text().splitlines() if not line.startswith("XCMT"))
-    with pytest.raises(SystemExit):
-        loop_divider.without_leads(text)

@@ -168,6 +168,22 @@ def test_copy_without_the_lead(tmp_path):
     assert not set(size.LEAD) & set(found)
     assert "XRPT" in found and "XC1" in found
     assert "w=5.2u" not in copy.read_text()
+    # XCMT carries a continuation line in the case, which goes with it
+    assert len(copy.read_text().splitlines()) == len(CANDIDATE.read_text().splitlines()) - len(size.LEAD) - 1
+
+
+@pytest.mark.parametrize("change", ["drop", "twice"])
+def test_copy_without_the_lead_needs_each_once(tmp_path, change):
+    lines = CANDIDATE.read_text().splitlines()
+    lead = [line for line in lines if line.startswith("XCMT")]
+    if change == "drop":
+        lines = [line for line in lines if not line.startswith("XCMT")]
+    else:
+        lines = lines[:-1] + lead + lines[-1:]
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    with pytest.raises(size.SizeError, match="exactly one line"):
+        size.without_lead(netlist, tmp_path / "copy")
 
 
 def test_snapshot_keeps_includes_reachable(tmp_path):
@@ -349,3 +365,17 @@ def test_first_order_at_a_point_of_the_candidate():
     plain = size.first_order(loop.tau1 + loop.tau2, loop.c12, loop.r1, loop.c1, loop.c2, loop.beta1 * loop.gm2)
     assert plain[0] != pytest.approx(settled, rel=0.03)
     assert plain[1] != pytest.approx(f0, rel=0.03)
+
+
+def test_itune_for_4mhz_from_the_sizing_file(tmp_path):
+    found = size.itune_for_4mhz()
+    table = tomllib.loads(size.SIZES.read_text())
+    assert found == {name: pytest.approx(1e-6 * table["corner"][name]["itune_4mhz_ua"]) for name in size.CORNERS}
+
+    for name, text in (("missing", None), ("garbled", "[corner.tt]\nitune_4mhz_ua = \n"),
+                       ("short", "[corner.tt]\nitune_4mhz_ua = 0.9\n[corner.slow]\nitune_4mhz_ua = 1.3\n")):
+        path = tmp_path / f"{name}.toml"
+        if text is not None:
+            path.write_text(text)
+        with pytest.raises(size.SizeError, match="itune_4mhz_ua"):
+            size.itune_for_4mhz(path)

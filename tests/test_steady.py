@@ -200,3 +200,11 @@ def test_unsettled_run_prints_nan_for_every_figure(tmp_path, monkeypatch, capsys
         assert all(math.isfinite(float(value)) for value in printed.values())
         assert float(printed["phase_error_deg"]) < 0.01
         assert float(printed["vo1_peak_mv"]) == pytest.approx(1e3 * 0.3 * 0.35, rel=1e-3)
+
+
+def test_bracket_starts_at_the_sizers_itune():
+    from sizing import size
+    found = size.itune_for_4mhz()
+    assert [steady.guess(name) for name in size.CORNERS] == [found[name] for name in size.CORNERS]
+    with pytest.raises(bench.BenchError, match="nokit"):
+        steady.guess("nokit")

@@ -84,7 +84,7 @@ tau1 holds the lead, tau_z is what the lead capacitors take off the residual les
 
 The phase terms are in degrees. The worst step is predict's, from its four output phases, and what is left for mismatch is the specification's 3 degrees less that step. The AGC target is 0.27 V on Vo2. R1 is sized for k = 28 at tt (35 um segments, 179 kOhm), and R2 is 7.5 um, half the first candidate's, to halve node 3's term. The sizer proposes 4.6 um for the lead, while the netlist keeps 4.1 um. Its rule cancels the effective residual at slow and 85 C, where it is +96 ps, but node 2's lead is largest at fast and 85 C, which is already over-cancelled by 63 ps. At 4.6 um the loop's control there rose to about 1.06 V and the supply to 406 uA, over the specification's 400 uA, in an enable run whose output was not kept (design review D8, listed as ``miss:candidate_lead``).
 
-Every top end lies inside the joint budget at 8 MHz, the settled gm1 R1 stays between the loop's floor (control 0 V) and its ceiling (1.5 V), and the loop's reach at 2.4 V stays far below the gm1 at which the copy with nine of ten R1 segments bypassed would oscillate. The margins are small. The least is 0.020, at slow and 0 C, where predict puts the top at 8.03 MHz, and the residual still spreads over the six points by the effective residual (residual less node 2's lead) runs from -63 ps at fast and 85 C to +96 ps at slow and 85 C, because the passive lead does not track the delays (design review R28). predict's C12 on the schematic is -0.13 to 0.51 fF at the top, above the 0.1 fF that would leave the layout its part of the budget. A lead that trims itself until the settled gm1 equals a replica of 1 / R1, preset at enable, is the next step, and C12 has to come down before extraction.
+In that run every top end lies inside the joint budget at 8 MHz, the settled gm1 R1 stays between the loop's floor (control 0 V) and its ceiling (1.5 V), and the loop's reach at 2.4 V stays far below the gm1 at which the copy with nine of ten R1 segments bypassed would oscillate. The margins are small. The least is 0.020, at slow and 0 C, where predict puts the top at 8.03 MHz. The effective residual (residual less node 2's lead) still runs from -63 ps at fast and 85 C to +96 ps at slow and 85 C, because the passive lead does not track the delays (design review R28). predict's C12 in the same run is -0.13 to 0.51 fF at the top, above the 0.1 fF that would leave the layout its part of the budget. A lead that trims itself until the settled gm1 equals a replica of 1 / R1, preset at enable, is the next step, and C12 has to come down before extraction.
 
 The lead was reached in three attempts. The first candidate's 40 fF gave 4.6 MHz at tt, and widening the capacitors alone to 96 and 150 fF gave 5.1 and 5.8 MHz, with no start from enable at 216 fF (design review, measurements at the review of the loop candidate). With the delays cut at their sources as above, the passive lead brought the top to 8.1 MHz and more at every point (range over itune, below). While the sizer's rule took the lead from tau1 alone, its proposals swung between 4.1 and 4.8 um on successive runs, because the capacitors also load the node 2 follower and change node 2's loss. The rule now takes the whole effective residual (D8).
 
@@ -113,19 +113,19 @@ The tune bench itself cannot judge the candidate yet. It reads f0 at 15 us after
 
 ## Settled state at 4 MHz
 
-`signoff sim signoff/vdta_osc.toml steady --schematic -j 3 -D variant=_loop` runs the steady bench on the candidate at each corner and in the 30 mismatch samples at tt (10 min). At each corner the bench predicts itune for 4 MHz, starts the transient from the loop's predicted state and makes at most one correction probe.
+`signoff sim signoff/vdta_osc.toml steady --schematic -j 5 -D variant=_loop` runs the steady bench on the candidate at each corner and in the 30 mismatch samples at tt (8 min 29 s). At each corner the bench brackets 4 MHz with predict around the sizer's itune_4mhz_ua, starts the transient from the loop's predicted state and makes at most one correction probe.
 
 | Corner | itune (uA) | f0 (MHz) | phase error (deg) | steps (deg) | THD Vo1 (%) | Vo2 run / predicted (V) | Vo1 (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.913 | 4.001 | 2.20 | 90.17, 90.94, 91.10, 87.80 | 1.35 | 0.220 / 0.270 | 6.9 |
+| tt | 0.913 | 4.000 | 2.20 | 90.17, 90.94, 91.10, 87.80 | 1.35 | 0.220 / 0.270 | 6.9 |
 | slow | | | nan | | nan | | |
-| fast | 0.713 | 4.001 | 2.45 | 90.20, 90.50, 91.75, 87.55 | 3.12 | 0.244 / 0.256 | 8.9 |
+| fast | 0.713 | 4.000 | 2.45 | 90.20, 90.50, 91.75, 87.55 | 3.13 | 0.244 / 0.256 | 8.9 |
 
-At tt and fast one probe lands within 0.03 % of 4 MHz (design review R27), and the phase error matches the sizer's predicted worst step within 0.01 degrees at tt and 0.03 degrees at fast. The worst step is Vo4 to Vo1, where the k term and node 3 add. At slow the run drifted by -4.7 % over its last ten cycles, so the guard printed nan.
+At tt and fast one probe lands within 0.02 % of 4 MHz (design review R27), and the phase error matches the sizer's predicted worst step within 0.01 degrees at tt and 0.03 degrees at fast. The worst step is Vo4 to Vo1, where the k term and node 3 add. At slow the run drifted by -4.7 % over its last ten cycles, so the guard printed nan.
 
-`build/venv/bin/python doc/loop_corners.py` repeats these runs with its own probe and also reads gm1 R1 with the control held at 0 V and at vdd. It gives the same steps at tt and fast and the same drift at slow. predict's phase error from its output phases is 2.22 and 2.47 degrees against 2.20 and 2.45 in the runs, and its control 1.234 and 1.093 V against 1.238 and 1.101 V. With the control at vdd, gm1 R1 reaches 1.88 at tt and 2.35 at fast, and at 0 V it is 0.17 and 0.18.
+`build/venv/bin/python doc/loop_corners.py` repeats these runs with its own probe and also reads gm1 R1 with the control held at 0 V and at vdd. It gives the same steps at tt and fast and the same drift at slow. predict's phase error from its output phases is 2.22 and 2.47 degrees against 2.20 and 2.45 in the runs, and its control 1.235 and 1.094 V against 1.238 and 1.101 V. With the control at vdd, gm1 R1 reaches 1.88 at tt and 2.35 at fast, and at 0 V it is 0.17 and 0.18.
 
-At tt the amplitude settled 19 % below predict's, although the control agrees, so predict's detector target is off on this netlist (D9). THD at fast is 3.12 %, over the specification's 3 %, at Vo2 of 0.244 V. The phase row holds at both corners that settled, with 0.55 to 0.80 degrees left for mismatch.
+At tt the amplitude settled 19 % below predict's, although the control agrees, so predict's detector target is off on this netlist (D9). THD at fast is 3.13 %, over the specification's 3 %, at Vo2 of 0.244 V. The phase row holds at both corners that settled, with 0.55 to 0.80 degrees left for mismatch.
 
 ## Mismatch
 
@@ -134,7 +134,7 @@ The same run's 30 samples start from the typical state at tt and never probe:
 | Samples | Result |
 |---|---|
 | 7 | settled, phase error 2.11 to 2.32 degrees, THD at Vo1 0.37 to 5.95 % |
-| 14 | envelope drift of 2.7 to 7.1 % over the last ten cycles |
+| 14 | envelope drift of 2.2 to 7.1 % (either sign) over the last ten cycles |
 | 9 | Vo2 amplitude below half of the expected |
 
 The z node balance rests on mirrors of a few microamps, and under mismatch it moves node 2's DC level by the imbalance over gm1. The detector, referred to vcm1, reads the shift as amplitude (design review R26), and the samples that do not settle are those. A detector that takes the peak against node 2's own mean, held before release (R26, R31), and a servo of node 2's DC level while the block is held (R20) are the way to close the phase row under mismatch. The settled samples stay within 2.32 degrees, so the phase itself is not what fails.
