@@ -19,7 +19,7 @@ Cl4 vo4 0 50f
 
 .control
 set num_threads=1
-tran 1n 12u
+tran 1n 30u
 wrdata steady.txt v(vo1) v(vo2) v(vo3) v(vo4) v(x1.vctl)
 .endc
 .end

@@ -125,19 +125,21 @@ XMPS3 vcm3 f3 vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4
 XMNS3 vcm3 nb vss vss sg13_hv_nmos w=24u l=2u ng=12
 
 * gm1 input followers and dividers: the pair sees a third of each input against vr,
-* and the capacitors across the upper resistors are the loop's lead
+* and the capacitors across the upper resistors are the loop's lead; at 40 + 20 kOhm
+* node 2's signal current stays well inside its follower's 6 uA, which at 20 + 10 kOhm
+* swung far enough to set THD
 XMFP vdd vo1 bp vss sg13_hv_nmos w=12u l=0.5u ng=3
 XMNFP bp nb vss vss sg13_hv_nmos w=12u l=2u ng=6
 XMFM vdd vo2 bm vss sg13_hv_nmos w=12u l=0.5u ng=3
 XMNFM bm nb vss vss sg13_hv_nmos w=12u l=2u ng=6
 XMFR vdd vcm1 vr vss sg13_hv_nmos w=12u l=0.5u ng=3
 XMNFR vr nb vss vss sg13_hv_nmos w=12u l=2u ng=6
-XRPT bp bpd vss rppd w=0.5u l=40u
-XRPB bpd vr vss rppd w=0.5u l=20u
-XRMT bm bmd vss rppd w=0.5u l=40u
-XRMB bmd vr vss rppd w=0.5u l=20u
-XCPT bp bpd cap_cmim w=4.1u l=4.1u
-XCMT bm bmd cap_cmim w=4.1u l=4.1u
+XRPT bp bpd vss rppd w=0.5u l=80u
+XRPB bpd vr vss rppd w=0.5u l=40u
+XRMT bm bmd vss rppd w=0.5u l=80u
+XRMB bmd vr vss rppd w=0.5u l=40u
+XCPT bp bpd cap_cmim w=3.5u l=3.5u
+XCMT bm bmd cap_cmim w=3.5u l=3.5u
 
 * gm1 bias: the amplitude loop sets the current of pc, and tails, loads and fold sinks are its ratios
 XMNC pc vctl rc vss sg13_hv_nmos w=4u l=1u ng=1
@@ -240,16 +242,16 @@ XMPCX vo3 vbp kx vdd sg13_hv_pmos w=100u l=0.5u ng=10
 XMPCP vo2 vbp kp vdd sg13_hv_pmos w=100u l=0.5u ng=10
 
 * passives: R1 in ten rppd segments, C1 and C2 in cmim; R1 follows design/vdta_osc.sizes.toml
-XR1S1 vo1 r1a vss rppd w=0.5u l=35u
-XR1S2 r1a r1b vss rppd w=0.5u l=35u
-XR1S3 r1b r1c vss rppd w=0.5u l=35u
-XR1S4 r1c r1d vss rppd w=0.5u l=35u
-XR1S5 r1d r1e vss rppd w=0.5u l=35u
-XR1S6 r1e r1f vss rppd w=0.5u l=35u
-XR1S7 r1f r1g vss rppd w=0.5u l=35u
-XR1S8 r1g r1h vss rppd w=0.5u l=35u
-XR1S9 r1h r1i vss rppd w=0.5u l=35u
-XR1S10 r1i vcm1 vss rppd w=0.5u l=35u
+XR1S1 vo1 r1a vss rppd w=0.5u l=34.8u
+XR1S2 r1a r1b vss rppd w=0.5u l=34.8u
+XR1S3 r1b r1c vss rppd w=0.5u l=34.8u
+XR1S4 r1c r1d vss rppd w=0.5u l=34.8u
+XR1S5 r1d r1e vss rppd w=0.5u l=34.8u
+XR1S6 r1e r1f vss rppd w=0.5u l=34.8u
+XR1S7 r1f r1g vss rppd w=0.5u l=34.8u
+XR1S8 r1g r1h vss rppd w=0.5u l=34.8u
+XR1S9 r1h r1i vss rppd w=0.5u l=34.8u
+XR1S10 r1i vcm1 vss rppd w=0.5u l=34.8u
 XR2 vo4 vcm2 vss rppd w=1u l=7.5u
 XR3 vo3 vcm3 vss rppd w=1u l=7.5u
 * XC4 cancels the inductance of the vcm3 return at node 4

@@ -19,8 +19,8 @@ NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_divider")
 ITUNE = 0.94e-6
 FREQUENCY = 4e6
-# 20 kOhm over 10 kOhm
-THEVENIN = 20e3 * 10e3 / 30e3
+# 40 kOhm over 20 kOhm
+THEVENIN = 40e3 * 20e3 / 60e3
 
 DECK = """* vdta_osc_loop divider taps, nodes 1 and 2 held at vcm1
 {header}.include "{root}/design/operating.sp"
@@ -77,7 +77,7 @@ def main(corner):
     except size.SizeError as error:
         raise SystemExit(str(error)) from None
     print(f"{corner}, itune {1e6 * ITUNE:g} uA, {FREQUENCY / 1e6:g} MHz")
-    print("| netlist | tap | gain | lag (ns) | load at 6.7 kOhm (fF) |")
+    print("| netlist | tap | gain | lag (ns) | load at 13.3 kOhm (fF) |")
     print("|---|---|---|---|---|")
     for label, netlist in (("as drawn", NETLIST), (f"without {', '.join(size.LEAD)}", copy)):
         deck = DECK.format(header=predict.header(point, netlist), root=ROOT, vdd=point.vdd, itune=ITUNE,

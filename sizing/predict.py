@@ -38,7 +38,7 @@ CONTROL_GUESS = 1.0
 CONTROL_RANGE = (0.0, 2.4)
 CONTROL_POINTS = 9
 CONTROL_TOLERANCE = 2e-3
-CONTROL_STEPS = 4
+CONTROL_STEPS = 6
 DETECTOR_AMPLITUDES = (0.15, 0.25, 0.35, 0.45)
 DETECTOR_TIME = 3e-6
 DETECTOR_WINDOW = 1e-6
@@ -775,7 +775,8 @@ def settle_loop(netlist, point, itune, iref, folder, osdi=()):
     frequency = settled.imag / (2 * math.pi)
     amplitude, levels_of_detector, slope = detector(netlist, point, itune, iref, ports.levels, control, frequency, folder, osdi)
     controls, offsets, curves = family(netlist, point, itune, iref, ports.levels, folder, osdi)
-    # secant on the gm1 surplus, after a first step that takes the needed gm1 as fixed
+    # secant on the gm1 surplus, after a first step that takes the needed gm1 as fixed; the detector's
+    # target is read again at each control, because the error amplifier's offset follows its output level
     history = []
     for step in range(1, CONTROL_STEPS + 1):
         following, floor = control_for(controls, offsets, curves, amplitude, scale * model.gm1)
@@ -793,6 +794,9 @@ def settle_loop(netlist, point, itune, iref, folder, osdi=()):
             model, settled, scale = settle_or_unbounded(ports)
         except Unbounded:
             return unbounded_loop(netlist, point, itune, iref, folder, osdi)
+        frequency = settled.imag / (2 * math.pi)
+        amplitude, levels_of_detector, slope = detector(
+            netlist, point, itune, iref, ports.levels, control, frequency, folder / f"control_{step}", osdi)
     else:
         raise PredictError(f"the loop's control does not settle in {CONTROL_STEPS} steps")
     if floor:

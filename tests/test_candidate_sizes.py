@@ -40,7 +40,7 @@ def test_r1_segments_match_the_file():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed as miss:candidate_lead: the sizer proposes 4.6 um, which over-cancels at 85 C")
+                   reason="listed as miss:candidate_lead: the sizer proposes 3.9 um, which over-cancels at slow, 85 C")
 def test_lead_matches_the_file():
     lead = sizes()["lead"]
     assert lead["elements"] == list(size.LEAD)

@@ -148,3 +148,61 @@ def test_converge_without_a_fixed_point_in_its_bracket(monkeypatch):
     monkeypatch.setattr(predict, "local", local)
     with pytest.raises(predict.PredictError, match="fixed point|does not settle"):
         predict.converge(None, solve, 3e6)
+
+
+class FakeLoop:
+    """settle_loop's helpers: a detector target and a needed control, each a function of the other."""
+
+    def __init__(self, monkeypatch, target, needed):
+        self.detected = []
+        self.measured = []
+        self.target, self.needed = target, needed
+        ports = type("Ports", (), {"levels": {"vo1": 1.6, "vo2": 1.6, "vo3": 1.5, "vo4": 1.5},
+                                   "sweep": None, "current": None})()
+        model = type("Model", (), {"gm1": 1.0})()
+
+        def measure(netlist, point, itune, iref, folder, osdi, control):
+            self.measured.append(control)
+            return ports
+
+        def detector(netlist, point, itune, iref, levels, control, frequency, folder, osdi=()):
+            self.detected.append(control)
+            return self.target(control), {"pk": 1.0, "pkf": 1.0}, -1e-6
+
+        def control_for(controls, offsets, curves, amplitude, gain):
+            return self.needed(amplitude), False
+
+        monkeypatch.setattr(predict, "measure", measure)
+        monkeypatch.setattr(predict, "detector", detector)
+        monkeypatch.setattr(predict, "settle_or_unbounded", lambda ports: (model, complex(0, 2.5e7), 1.0))
+        monkeypatch.setattr(predict, "family", lambda *args, **kwargs: (None, None, None))
+        monkeypatch.setattr(predict, "control_for", control_for)
+        monkeypatch.setattr(predict, "describing", lambda *args: (0.0, 0.0))
+
+    def settle(self, tmp_path):
+        return predict.settle_loop("cell.spice", None, 1e-6, 5e-6, tmp_path)[-1]
+
+
+def test_detector_read_again_at_the_settled_control(monkeypatch, tmp_path):
+    # fixed point: control 4/3 V, amplitude 0.7/3 V; read at 1 V alone the target gives 1.2 V and 0.30 V
+    fake = FakeLoop(monkeypatch, lambda control: 0.30 - 0.2 * (control - 1.0),
+                    lambda amplitude: 1.2 + 2.0 * (0.30 - amplitude))
+    loop = fake.settle(tmp_path)
+    assert loop.control == pytest.approx(4 / 3, abs=3 * predict.CONTROL_TOLERANCE)
+    assert loop.amplitude == pytest.approx(0.7 / 3, abs=1e-3)
+    assert abs(fake.detected[-1] - loop.control) <= predict.CONTROL_TOLERANCE
+
+
+def test_detector_read_twice_when_the_target_holds(monkeypatch, tmp_path):
+    fake = FakeLoop(monkeypatch, lambda control: 0.25, lambda amplitude: 1.2)
+    loop = fake.settle(tmp_path)
+    assert loop.control == pytest.approx(1.2)
+    assert fake.detected == [1.0, 1.2]
+
+
+def test_detector_that_keeps_moving_the_control(monkeypatch, tmp_path):
+    # the target drops past 1.25 V, and no control is then the one that its own target needs
+    fake = FakeLoop(monkeypatch, lambda control: 0.30 if control < 1.25 else 0.10,
+                    lambda amplitude: 1.5 if amplitude > 0.2 else 1.0)
+    with pytest.raises(predict.PredictError, match="does not settle"):
+        fake.settle(tmp_path)

@@ -44,11 +44,11 @@ The first cut is described in doc/first-cut.md, with its hand calculation and it
 
 The project needs the machine's `signoff` command, which judges the build against the locked specification in signoff/vdta_osc.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. `make` installs the pinned packages of requirements.txt into build/venv, which the tune bench's post script and the tool use, and .ci/run installs the Debian packages first and prints signoff/pending at the end.
 
-While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic. `signoff sim` runs on every core unless given `-j N`, and `-D variant=_loop` runs a bench on the loop candidate design/vdta_osc_loop.spice instead of the first cut:
+While designing, `signoff sim signoff/vdta_osc.toml tune --schematic` runs the transient at both ends of the itune range on the schematic. `signoff sim` runs on every core unless given `-j N`, and `-D variant=_loop` runs a bench on the loop candidate design/vdta_osc_loop.spice instead of the first cut, and the tune bench with the candidate's deck benches/tune_loop.sp, whose windows of 300 us cover the loop's settling from enable:
 
     signoff sim signoff/vdta_osc.toml steady --schematic --corner tt -j 2 -D variant=_loop
 
-Of the other benches, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor. The bench steady measures the block at 4 MHz (phase steps, THD at Vo1, the Vo1 amplitude) at each corner and in the 30 mismatch samples at tt. It runs predict on its own netlist, finds itune for 4 MHz, and starts the transient from the amplitude loop's predicted state with .ic and without uic, with at most one correction probe, and the samples reuse the typical prediction, which build/steady caches. The first cut has no loop, so on it the bench prints nan.
+Of the other benches, the bench op prints the operating point and the saturation margins, and the bench delay the phase of each transconductor. The bench steady measures the block at 4 MHz (phase steps, THD at Vo1, the Vo1 amplitude) at each corner and in the 30 mismatch samples at tt. It runs predict on its own netlist, finds itune for 4 MHz, and starts a transient of 30 us from the amplitude loop's predicted state with .ic and without uic, with at most one correction probe, and the samples reuse the typical prediction, which build/steady caches. The first cut has no loop, so on it the bench prints nan.
 
 ## Sizing tool
 

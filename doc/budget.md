@@ -52,3 +52,7 @@ On the loop candidate (doc/amplitude-loop.md) each run starts with predict, whic
 ## Tests added with the review of the loop candidate
 
 The tests of the steady bench as a script, the waveform cases and the machine-tool check each take under a few seconds. tests/test_benches.py now runs the schematic tune bench once for two tests, and the tune post prints the cycle-averaged Vo2 of each end. .ci/run on a clean clone of ef931e1 (8 cores, empty HOME) took 651 s: tables 77 s, pytest 101 s (298 passed, 5 expected failures), spec check 433 s. It was not run on 2 cores.
+
+## Candidate's tune deck and steady window
+
+The candidate's tune deck (benches/tune_loop.sp) simulates 300 us at each end, eleven times the first cut's 55 us, because the loop settles up to 191 us after enable from rest. On the candidate's schematic its twelve runs took 34 min with four at a time, and the steady bench, whose transient grew from 12 to 30 us, took 16 min 41 s for its 33 runs with four at a time on four more cores (`signoff sim ... -D variant=_loop`, doc/amplitude-loop.md). Neither is in CI: the signoff run judges the first cut, whose tune deck is unchanged and whose steady runs print nan at once. After extraction the candidate's tune runs would cost at least eleven times the first cut's, so the start-up presets have to shorten its settling before the candidate can be the cell within the 60 minutes of CI.

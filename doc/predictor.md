@@ -74,7 +74,7 @@ The growth rate sigma and the damping are those of the dominant root at m = 1, t
 
 ## Cells with an amplitude loop
 
-A cell whose vdta_osc holds the net vctl has the amplitude loop, and predict then holds vctl with a source in every deck and finds the loop's settled state (doc/amplitude-loop.md, predictor). The amplitude is the one that the detector holds, taken from held copies with sines on node 2, and the control is where the describing-function gm1 at that amplitude equals m gm1. Its gm1 sees node 2 through a divider of one third, so node 2 0.6 V off no longer steers the pair. The fifth copy of the admittance deck therefore holds the control at the other end of its range instead, and C12 is what is left of Y12 after the part that scales with gm1's DC slope between the two copies. A lead of gm1, which the compensated divider gives, is modelled as a zero, 1 - s tau1 with tau1 negative. Where the model's parameters change so fast with frequency that the root's frequency swaps between two values, the fixed point is bracketed and solved by bisection.
+A cell whose vdta_osc holds the net vctl has the amplitude loop, and predict then holds vctl with a source in every deck and finds the loop's settled state (doc/amplitude-loop.md, predictor). The amplitude is the one that the detector holds, taken from held copies with sines on node 2, and the control is where the describing-function gm1 at that amplitude equals m gm1. The detector is read again at each control of the secant, because the error amplifier's offset moves with its output level: its mirror sees the control as the drain voltage on one side and its own gate voltage on the other. Its gm1 sees node 2 through a divider of one third, so node 2 0.6 V off no longer steers the pair. The fifth copy of the admittance deck therefore holds the control at the other end of its range instead, and C12 is what is left of Y12 after the part that scales with gm1's DC slope between the two copies. A lead of gm1, which the compensated divider gives, is modelled as a zero, 1 - s tau1 with tau1 negative. Where the model's parameters change so fast with frequency that the root's frequency swaps between two values, the fixed point is bracketed and solved by bisection.
 
 ## Oscillation condition
 
