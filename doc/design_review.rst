@@ -376,7 +376,7 @@ Rows D1 to D13 are failing cases found while the candidate was given its lead an
    * - D1
      - The tune bench enables the block and reads f0 at 15 us (top) and 40 us (bottom). The candidate's loop settles 83 to 191 us after enable (on the netlist of commit 1749fbf 97 to 193 us), so the bench found no oscillation at any corner on the schematic (``signoff sim signoff/vdta_osc.toml tune --schematic -D variant=_loop`` with the first cut's deck).
      - high
-     - Fixed on the schematic. ``-D variant=_loop`` also selects benches/tune_loop.sp, the first cut's deck with both windows at 300 us, and the same post. The first cut keeps its deck, so the signoff run is unchanged. After extraction the longer windows would cost about ten times the first cut's tune runs, so the start-up presets, not built yet, are to bring the block to its state within a few microseconds before the candidate becomes the cell.
+     - Fixed on the schematic. ``-D variant=_loop`` also selects benches/tune_loop.sp, the first cut's deck with both windows at 300 us, and the same post. The first cut keeps its deck, so the signoff run is unchanged. After extraction the longer windows would cost at least eleven times the first cut's tune runs, so the start-up presets, not built yet, are to bring the block to its state within a few microseconds before the candidate becomes the cell.
      - The tune bench on the candidate's schematic at every corner at 0, 27 and 85 C (``doc/amplitude-loop.md``, range over itune), and ``tests/test_tune_decks.py``, which holds the two decks equal but for their windows.
    * - D2
      - R3 carries the whole x- current, and the plain vcm3 follower put about 4 kOhm in series with it. vcm3 swung with node 4, and the swing reached vcm1, gm2's reference, through the shared gate filters. This path added 48 to 180 ps to gm2's delay at 8 MHz, most at the fast corner, and made the needed lead follow the passive corner.
@@ -414,9 +414,9 @@ Rows D1 to D13 are failing cases found while the candidate was given its lead an
      - Not fixed. The netlist keeps 3.5 um, on which every check of the sizer passes and the tune bench holds the range with 3.7 % and the supply with 4.3 % at every point. A loop with no residual left at slow and 85 C settles at a high control, so the rule's own point draws the most. A rule that weighs the supply and the most over-cancelled point against the least budget margin, or the trimmed lead of R28, is the fix.
      - ``tests/test_candidate_sizes.py::test_lead_matches_the_file`` fails, as the listed miss ``miss:candidate_lead``. The other tests of that file hold R1, C1, C2, R2 and R3 to the sizing file.
    * - D9
-     - predict's Vo2 on the candidate was 19 % above the steady bench's at tt (0.270 against 0.221 V). predict read the detector's target once, at its first control of 1 V, and kept it through the secant. The error amplifier's NMOS mirror sees the control as its output's drain voltage and its own gate voltage on the diode side, so its offset follows the control: with the control held at 1.0 V and at the settled 1.23 V the target was 0.269 and 0.241 V (tt, 0.913 uA), and the loop settled with pkf 27 mV below pr. The steady bench's short window added the rest (D12). predict also drops a negative node 2 conductance (R_vx set to infinity), and its f0 at the top of the range stays low at fast.
+     - predict's Vo2 on the candidate of commit 1749fbf was 19 % above the steady bench's at tt (0.270 against 0.221 V). predict read the detector's target once, at its first control of 1 V, and kept it through the secant. The error amplifier's NMOS mirror sees the control as its output's drain voltage and its own gate voltage on the diode side, so its offset follows the control: with the control held at 1.0 V and at the settled 1.23 V the target was 0.269 and 0.241 V (tt, 0.913 uA), and the loop settled with pkf 27 mV below pr. The steady bench's short window added the rest (D12). predict also drops a negative node 2 conductance (R_vx set to infinity), and its f0 at the top of the range stays low at fast.
      - high
-     - Fixed in part. predict reads the detector again at each control of its secant. At 4 MHz its Vo2 is now 6, 12 and 3 % above the steady bench's at tt, slow and fast. The f0 at the top of the range is still 10 to 14 % low at fast (the tune bench's prediction figures), and the negative conductance is still dropped.
+     - Fixed in part. predict reads the detector again at each control of its secant. At 4 MHz its Vo2 is now 6, 12 and 3 % above the steady bench's at tt, slow and fast. The f0 at the top of the range is still 7 to 12 % low at fast (the tune bench's prediction figures), and the negative conductance is still dropped.
      - ``tests/test_loop.py::test_detector_read_again_at_the_settled_control``, ``test_detector_read_twice_when_the_target_holds`` and ``test_detector_that_keeps_moving_the_control``; the tune bench's prediction figures and the steady bench on the candidate's schematic (``doc/amplitude-loop.md``, predictor).
    * - D10
      - Reading the sizer: k_min takes the copy's delay against gm1's own output rather than its own phase on the Vo4 to Vo1 step, the R1 fault copy divides all of node 1's conductance by ten rather than R1 alone, the joint budget is checked at the top of the range only, and its gm2 is the one measured at 12 uA rather than one derived from the supply.
@@ -431,7 +431,7 @@ Rows D1 to D13 are failing cases found while the candidate was given its lead an
    * - D12
      - The steady bench ran 12 us from predict's state and took its figures from the last ten cycles. The loop's integral path settles with a time constant of about 10 us (the PI zero, 1.2 MOhm with 8.3 pF), and predict's Vo2 was 16 % high at tt (D9), so the bench measured the loop on its way: at tt Vo2 passed through a minimum of 0.220 V near 11 us, where the drift over ten cycles fell below the guard's 2 %, and settled at 0.232 V after about 35 us (a transient of 80 us from the same state, whose output was not kept). At slow the drift at 12 us was still 4.7 %, and the bench printed nan.
      - high
-     - Fixed. The steady bench runs 30 us, and predict reads the detector at its settled control (D9). At tt Vo2 now starts 6 % above the settled value and is within 0.1 % of it by 27 us.
+     - Fixed. The steady bench runs 30 us, and predict reads the detector at its settled control (D9). At tt Vo2 now starts 6 % above the value it settles at.
      - The steady bench on the candidate's schematic (``doc/amplitude-loop.md``, settled state): the drift over the last ten cycles is 0.06, 0.79 and 0.03 % at tt, slow and fast.
    * - D13
      - THD at Vo1 was 3.13 to 3.20 % at fast, over the specification's 3 %, and almost all of it second harmonic (3.15 % at Vo1, 1.83 % at Vo2). Node 2's input follower (XMFM, 6 uA) drove the 30 kOhm divider with 4.8 uA of signal current, so its current swung between about 1 and 11 uA in each cycle: its gain was 0.69 and its output carried 6.7 % of second harmonic, which the pair passed to z (a transient at fast from the steady bench's state, with the taps written, whose output was not kept).

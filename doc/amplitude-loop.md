@@ -171,9 +171,9 @@ The z node balance rests on mirrors of a few microamps, and under mismatch it mo
 
 predict finds the loop's state for each itune. It holds the control net vctl with a source in every deck, measures the ports at a first control of 1 V, runs the detector with node 2 driven by sines of 0.15 to 0.45 V at the predicted f0 and every other node held, and takes the amplitude at which the error amplifier's current into the held control is zero. A DC sweep of gm1 at nine controls gives the describing-function gm1 at that amplitude, and a secant on the control, with the ports measured and the detector run again at each step, finds where it equals the gm1 that equation (5) needs. Below the range the loop rests at its floor and the amplitude is that at which the floor's gm1 limits. The coupling that bypasses gm1 is read from a copy held at the other end of the control range. A lead of gm1 is modelled as a zero.
 
-The detector is run again because the error amplifier's offset follows the control. Its NMOS mirror sees the control as the output's drain voltage and its own gate voltage on the diode side, so the loop settles with pkf about 27 mV below pr at tt and 31 mV at slow (transients of 80 us from the steady bench's states, whose output was not kept). Read at 1.0 V and at the settled 1.23 V, the target was 0.269 and 0.241 V (tt, 0.913 uA). While predict read it once at 1 V, its Vo2 was 16 % above the settled run at tt (design review D9).
+The detector is run again because the error amplifier's offset follows the control. Its NMOS mirror sees the control as the output's drain voltage and its own gate voltage on the diode side, so the loop settled with pkf about 27 mV below pr at tt and 31 mV at slow, and read at 1.0 V and at the settled 1.23 V the target was 0.269 and 0.241 V (tt, 0.913 uA; transients of 80 us from the steady bench's states and predict runs on the netlist of commit 1749fbf, whose output was not kept). While predict read it once at 1 V, its Vo2 was 16 % above the settled run at tt (design review D9).
 
-Against the tune bench (range over itune, above), predict's f0 is within 0.1 to 4 % at the bottom of the range and 1.3 to 12.2 % low at the top, most at fast, where node 2's lead is largest, and its Vo2 is 3.6 to 11.8 % high. At 4 MHz its Vo2 is 6, 12 and 3 % above the steady bench's at tt, slow and fast. One row took 1 min 45 s on one thread on the schematic (tt, 0.9 uA, with three other runs on the machine), where it took about 50 s while the detector was read once.
+Against the tune bench (range over itune, above), predict's f0 is within 4 % at the bottom of the range and 1.3 to 12.2 % low at the top, most at fast, where node 2's lead is largest, and its Vo2 is 3.6 to 11.8 % high. At 4 MHz its Vo2 is 6, 12 and 3 % above the steady bench's at tt, slow and fast. One row took 1 min 45 s on one thread on the schematic (tt, 0.9 uA, with three other runs on the machine), where it took about 50 s while the detector was read once.
 
 ## Status
 
@@ -186,4 +186,4 @@ The candidate is not the cell that signoff judges yet. A layout of the first can
 | phase after extraction | worst step 86.60 degrees (3.4 from 90), with THD at Vo1 of 1.87 %, in the same transient | 3 degrees |
 | coupling after extraction | 2.80 fF between node 2 and node 1 nets (bpd-ta 0.92, bpd-tb 0.88, fa-ta 0.68 fF), most of it inside the gm1 pairs | the sizer's C12 budget, 0.35 fF at 8 MHz with no residual |
 
-The tune bench judges the candidate only with windows of 300 us, which after extraction would cost about ten times the first cut's tune runs, until the start-up presets are built (D1). predict is too slow on an extracted netlist, and its top f0 is still 12 % low at fast and 85 C on the schematic (D9). The steady bench's samples need a detector against node 2's own mean (design review R26, R31). The cell that signoff judges therefore stays the first cut, on which the steady bench prints nan, because the first cut has no loop state to start from.
+The tune bench judges the candidate only with windows of 300 us, which after extraction would cost at least eleven times the first cut's tune runs, until the start-up presets are built (D1). predict is too slow on an extracted netlist, and its top f0 is still 12 % low at fast and 85 C on the schematic (D9). The steady bench's samples need a detector against node 2's own mean (design review R26, R31). The cell that signoff judges therefore stays the first cut, on which the steady bench prints nan, because the first cut has no loop state to start from.
