@@ -321,7 +321,7 @@ A review ran the candidate ``design/vdta_osc_loop.spice`` again with its own dec
    * - R25
      - With the delays cancelled, 8 MHz at slow allows a net C12 of at most 0.33 fF. The candidate's extraction put 2.80 fF between node 2 and node 1 nets, and the first cut's 0.73 fF, so neither reaches the top of the range with any lead.
      - high
-     - Not fixed. On the schematic predict reads -0.25 to 0.32 fF at the top of the range, inside the joint budget with the residual. It is 0.08 fF at slow and 0 C, the tightest point, but above the 0.1 fF that would leave the layout room at four of the other five. Node 2 nets are to be kept from node 1 nets in the layout.
+     - Not fixed. On the schematic predict reads -0.25 to 0.32 fF at the top of the range, inside the joint budget with the residual. It is 0.08 fF at slow and 0 C, the tightest point, but its magnitude is above the 0.1 fF that would leave the layout room at the other five. Node 2 nets are to be kept from node 1 nets in the layout.
      - ``tests/test_coupling.py::test_layout_within_c12_budget`` holds the extracted first cut to 0.36 fF and fails as the listed miss ``miss:c12_layout``. The sizer checks C12 with the residual at every top end (R29).
    * - R26
      - In the 30 mismatch samples at tt the z imbalance moved node 2 by up to 150 mV at the settled gm1 of about 2 uS. The detector, referred to vcm1, took the shift for amplitude, and 20 samples did not settle within the run (case L4).

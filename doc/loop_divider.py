@@ -13,14 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from sizing import kit, predict, size  # noqa: E402
+from sizing import firstcut, kit, predict, size  # noqa: E402
 
 NETLIST = ROOT / "design" / "vdta_osc_loop.spice"
 FOLDER = Path("build/predict/loop_divider")
 ITUNE = 0.94e-6
 FREQUENCY = 4e6
-# 40 kOhm over 20 kOhm
-THEVENIN = 40e3 * 20e3 / 60e3
+DIVIDER = ("XRMT", "XRMB")
 
 DECK = """* vdta_osc_loop divider taps, nodes 1 and 2 held at vcm1
 {header}.include "{root}/design/operating.sp"
@@ -52,6 +51,19 @@ print real(minus) imag(minus)
 """
 
 
+def thevenin(netlist=NETLIST):
+    """Resistance that the node 2 tap sees, from the drawn divider and the kit's rppd sheet at tt."""
+    try:
+        found = size.elements(netlist)
+        parts = [found[name] for name in DIVIDER]
+    except (size.SizeError, KeyError) as error:
+        raise SystemExit(f"{netlist}: no node 2 divider {', '.join(DIVIDER)} ({error})") from None
+    if any(part.model != "rppd" for part in parts):
+        raise SystemExit(f"{netlist}: {', '.join(DIVIDER)} are not both rppd")
+    upper, lower = (firstcut.CORNERS["tt"].rsh_rppd * part.l / (part.w + firstcut.RPPD_BIAS) for part in parts)
+    return upper * lower / (upper + lower)
+
+
 def ratios(log):
     """The two tap ratios from the printed real and imaginary parts."""
     found = {}
@@ -76,8 +88,9 @@ def main(corner):
         copy = size.without_lead(NETLIST, folder)
     except size.SizeError as error:
         raise SystemExit(str(error)) from None
+    resistance = thevenin()
     print(f"{corner}, itune {1e6 * ITUNE:g} uA, {FREQUENCY / 1e6:g} MHz")
-    print("| netlist | tap | gain | lag (ns) | load at 13.3 kOhm (fF) |")
+    print(f"| netlist | tap | gain | lag (ns) | load at {resistance / 1e3:.1f} kOhm (fF) |")
     print("|---|---|---|---|---|")
     for label, netlist in (("as drawn", NETLIST), (f"without {', '.join(size.LEAD)}", copy)):
         deck = DECK.format(header=predict.header(point, netlist), root=ROOT, vdd=point.vdd, itune=ITUNE,
@@ -85,7 +98,7 @@ def main(corner):
         log = kit.run(deck, folder, "lead" if netlist == NETLIST else "no_lead")
         for tap, ratio in zip(("bpd", "bmd"), ratios(log).values()):
             delay = lag(ratio)
-            print(f"| {label} | {tap} | {abs(ratio):.4f} | {1e9 * delay:.3f} | {1e15 * delay / THEVENIN:.1f} |")
+            print(f"| {label} | {tap} | {abs(ratio):.4f} | {1e9 * delay:.3f} | {1e15 * delay / resistance:.1f} |")
 
 
 if __name__ == "__main__":

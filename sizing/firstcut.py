@@ -16,7 +16,8 @@ C_LOAD = 50e-15
 
 # passives as drawn
 R1_SEGMENTS = 10
-R1_SEGMENT_SQUARES = 36 / 0.506  # rppd l = 36 um, w = 0.5 um plus its 6 nm bias
+RPPD_BIAS = 0.006  # um, added to the drawn width of rppd
+R1_SEGMENT_SQUARES = 36 / (0.5 + RPPD_BIAS)  # rppd l = 36 um, w = 0.5 um
 C1_DRAWN = 63.2 * 63.2 * 1.5e-15 + 4 * 63.2 * 40e-18
 C2_DRAWN = 7 * 7 * 1.5e-15 + 4 * 7 * 40e-18
 C2_PARASITIC = 59e-15  # node 2 inside the block less C2, delay bench at tt

@@ -36,3 +36,23 @@ def test_missing_or_garbled_ratio_fails(log):
     with pytest.raises((SystemExit, ValueError)):
         loop_divider.ratios(log)
 
+
+
+def test_thevenin_of_the_drawn_divider():
+    # 80 and 40 um of 0.5 um rppd at 260 ohm per square, with the 6 nm width bias
+    upper, lower = 260 * 80 / 0.506, 260 * 40 / 0.506
+    assert loop_divider.thevenin() == pytest.approx(upper * lower / (upper + lower), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [("XRMB", None), ("XRMB bmd vr vss rppd", "XRMB bmd vr vss rhigh")])
+def test_divider_missing_or_of_another_model_fails(tmp_path, change):
+    old, new = change
+    lines = loop_divider.NETLIST.read_text().splitlines()
+    if new is None:
+        lines = [line for line in lines if not line.startswith(old)]
+    else:
+        lines = [line.replace(old, new) for line in lines]
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        loop_divider.thevenin(netlist)

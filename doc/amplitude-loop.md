@@ -16,11 +16,11 @@ gm1 is a PMOS pair whose tail current an amplitude loop sets. The pair sees a th
 
 The pair's z side carries Ic at balance, so the fold sink of 3 Ic less Ic leaves 2 Ic for the cascode, which the load of 2 Ic returns. The control current goes through the diode pc, whose copies set the tails and loads, and through a second diode nc for the sinks, so that the z node stays balanced while the loop moves Ic over its range. With a fixed sink and load the z current would be tens of microamps off balance at enable, and node 1 or node 2 would leave its window. A fixed 6 uA runs through each fold cascode as well. It sets the cascode's gm, and with it the pole of the fold node, which was most of gm1's delay. Its sink is a mirror of nf, a diode fed by a copy of the load with the same cascode (XMPFR, XMPFC), and the diode sits under its own cascode (XMNCN) at the fold node's level, because at this current the diode's larger VDS put the sink a few percent off the load and moved node 2 by about 60 mV. `build/venv/bin/python doc/loop_balance.py` holds nodes 1 and 2 at vcm1 and the control at 0 to 2 V (tt, itune 0.94 uA) and prints the current that the cell drives into node 1: -26, -26, +54, +247 and +378 nA at 0, 0.5, 1, 1.5 and 2 V. The settled controls lie between 0.69 and 1.33 V (range over itune and settled state, below), where the imbalance is under 0.2 uA.
 
-With a third of the input, the pair sees about 75 mV of the 0.25 V on Vo2. It runs in moderate inversion, where the linear range of a pair is about 2 / (gm/ID), and THD at Vo1 stays below 1 % at the three corners (settled state, below). The pair's wells sit on vdd. With the bulk on the tail, the drain junctions of the node 2 devices coupled the tail, which carries V2 / 6, into z.
+With a third of the input, the pair sees about 75 mV of the 0.25 V on Vo2 at fast (the transient with the taps written, below). It runs in moderate inversion, where the linear range of a pair is about 2 / (gm/ID), and THD at Vo1 stays below 1 % at the three corners (settled state, below). The pair's wells sit on vdd. With the bulk on the tail, the drain junctions of the node 2 devices coupled the tail, which carries V2 / 6, into z.
 
 The dividers are 40 over 20 kOhm so that node 2's follower stays well inside its 6 uA. With 20 over 10 kOhm the follower drove 4.8 uA of signal current into the divider, its current swung between about 1 and 11 uA in each cycle, and its output carried 6.7 % of second harmonic, which the pair passed to node 1: THD at Vo1 was 3.2 % at fast, almost all of it second harmonic (design review D13). With 60 kOhm the signal current is 2.9 uA, the follower's gain rises from 0.69 to 0.77, and the second harmonic at Vo1 falls to 0.9 % (transients at fast from the steady bench's state with the taps written, whose output was not kept).
 
-`build/venv/bin/python doc/loop_divider.py` measures the divider taps at 4 MHz (tt, itune 0.94 uA, nodes 1 and 2 held at vcm1), with and without the lead capacitors: without them each tap lags its follower by 0.27 to 0.28 ns, a load of about 20 fF at the divider's 13.3 kOhm, and with the 3.5 um capacitors the taps lead by 0.24 ns.
+`build/venv/bin/python doc/loop_divider.py` measures the divider taps at 4 MHz (tt, itune 0.94 uA, nodes 1 and 2 held at vcm1), with and without the lead capacitors: without them each tap lags its follower by 0.27 to 0.28 ns, a load of about 20 fF at the divider's 13.7 kOhm (the drawn rppd at tt), and with the 3.5 um capacitors the taps lead by 0.24 ns.
 
 ## Amplitude loop
 
@@ -88,7 +88,7 @@ The phase terms are in degrees. The worst step is predict's, from its four outpu
 
 The sizer proposes 3.9 um for the lead, while the netlist keeps 3.5 um. Its rule cancels the effective residual (residual less node 2's lead) at slow and 85 C, where it is +117 ps, completely, and a loop with no residual left settles at a high control. At 3.9 um the tune bench gave 9.87 MHz and 397.6 uA at slow and 85 C, 0.6 % under the specification's 400 uA, with the control at 1.40 V and a settling time of 310 us from enable, and it raised the top at slow and 0 C from 8.30 to 8.88 MHz (the tune bench stopped after eight of its twelve runs and ``doc/loop_enable.py``, on that netlist, output not kept). 3.5 um keeps both margins near 4 % (design review D8, listed as ``miss:candidate_lead``).
 
-In that run every top end lies inside the joint budget at 8 MHz, the settled gm1 R1 stays between the loop's floor (control 0 V) and its ceiling (1.5 V), and the loop's reach at 2.4 V stays far below the gm1 at which the copy with nine of ten R1 segments bypassed would oscillate. The least margin is 0.010, at tt and 85 C, where predict puts the top at 8.02 MHz; the tune bench runs that point at 8.40 MHz (range over itune, below). The effective residual runs from +58 ps at fast and 85 C to +117 ps at slow and 85 C, because the passive lead does not track the delays (design review R28). predict's C12 in the same run is -0.25 to 0.32 fF at the top, above the 0.1 fF that would leave the layout its part of the budget at five of the six points. A lead that trims itself until the settled gm1 equals a replica of 1 / R1, preset at enable, is the next step, and C12 has to come down before extraction.
+In the sizer's run above, every top end lies inside the joint budget at 8 MHz, the settled gm1 R1 stays between the loop's floor (control 0 V) and its ceiling (1.5 V), and the loop's reach at 2.4 V stays far below the gm1 at which the copy with nine of ten R1 segments bypassed would oscillate. The least margin is 0.010, at tt and 85 C, where predict puts the top at 8.02 MHz; the tune bench runs that point at 8.40 MHz (range over itune, below). The effective residual runs from +58 ps at fast and 85 C to +117 ps at slow and 85 C, because the passive lead does not track the delays (design review R28). predict's C12 in the same run is -0.25 to 0.32 fF at the top. Its magnitude is above the 0.1 fF that would leave the layout its part of the budget at five of the six points, all but slow and 0 C (0.08 fF). A lead that trims itself until the settled gm1 equals a replica of 1 / R1, preset at enable, is the next step, and C12 has to come down before extraction.
 
 The lead was reached in four steps. The first candidate's 40 fF gave 4.6 MHz at tt, and widening the capacitors alone to 96 and 150 fF gave 5.1 and 5.8 MHz, with no start from enable at 216 fF (design review, measurements at the review of the loop candidate). With the delays cut at their sources as above, the passive lead brought the top to 8.1 MHz and more at every point. While the sizer's rule took the lead from tau1 alone, its proposals swung between 4.1 and 4.8 um on successive runs, because the capacitors also load the node 2 follower and change node 2's loss, so the rule now takes the whole effective residual (D8). With the dividers at 40 over 20 kOhm for THD (D13), an AC run of the taps at 8 MHz at slow and fast put the lead of the 4.1 um capacitors on the old divider between those of 3.4 and 3.8 um on the new one (a scratch deck whose output was not kept), and 3.5 um raised the least top, slow at 0 C, from 8.10 to 8.30 MHz.
 
@@ -129,7 +129,7 @@ predict's f0 is low at the top, by 1.3 % at slow up to 12.2 % at fast and 85 C, 
 | fast | 0 | 0.2 | 105.8 | 1.582 | 0.259 | 0.939 | 126 |
 | fast | 85 | 0.2 | 96.2 | 1.283 | 0.251 | 0.911 | 132 |
 
-Both benches agree within 0.01 MHz and 1 uA where they share a point. The loop settles 83 to 191 us after enable from rest, because the oscillation first grows while the bias nets are still charging, node 2 leaves its window, the peak detector charges to near the rail, and the loop's control then waits for the detector's 0.1 uA sink and climbs at the error amplifier's 0.2 uA into XCI. The start-up presets, not built yet, are to bring the block to its state within the specification's 5 us, and with them the tune bench's windows can come back to those of the first cut (design review D1).
+Both benches agree within 0.01 MHz and 1 uA where they share a point. The loop settles 83 to 191 us after enable from rest, because the oscillation first grows while the bias nets are still charging, node 2 leaves its window, the peak detector charges to near the rail, and the loop's control then waits for the detector's 0.1 uA sink and climbs at the error amplifier's 0.2 uA into XCI (the waveforms of the same enable runs on the netlist of commit 1749fbf, read at tt and 0 C and slow and 85 C at 12 uA and at fast and 85 C at 0.2 uA). The start-up presets, not built yet, are to bring the block to its state within the specification's 5 us, and with them the tune bench's windows can come back to those of the first cut (design review D1).
 
 ## Settled state at 4 MHz
 
