@@ -76,7 +76,7 @@ Findings
      - At enable the nodes leave the rails by 0.3 to 1 V, about ten thousand times the noise, so a noise-based formula does not describe start-up. Growth from 70 uV of noise already takes 3.5 to 4.6 us at the slow corner, and the spread of the noise moves it by about 13 %.
      - high
      - Nodes 1 to 4 are held while vcm and the biases settle and are then released from a defined state. A kick of about 10 % of the AGC target on node 2 was the first answer, and a release from a point of the settled oscillation replaced it (R18 to R22). The trnoise source stays at node 1.
-     - Not built yet. The release at enable, the noise source and the start-up bench at each corner will cover it, with the trnoise study of R3 (``vdta_osc:spec:startup`` and ``sizing:noise_source`` in ``signoff/pending``). The first cut has no enable kick and does not measure t90 (``doc/first-cut.md``, open in this cut).
+     - Not built yet. The release at enable, the noise source and the start-up bench at each corner will cover it, with the trnoise study of R3 (``vdta_osc:spec:startup`` and ``sizing:noise_source`` in ``signoff/pending``). The first cut fails the row at every corner (``doc/first-cut.md``, open in this cut).
    * - R13
      - v- swings the whole Vo2 while v+ hardly moves, so the pair's sources carry Vo2 / 2 and the VGS of a triode degeneration between them moves at f0. This gives 5 to 23 % of second harmonic at Vo1 for Vo2 = 0.2 V and 8.5 to 26 % at 0.35 V.
      - high
@@ -528,3 +528,21 @@ A review of commit 32f21e9 tried the project as a new user would, and drew 40 mu
      - medium
      - Corrected from the scripts. Without the lead capacitors the taps lag by 0.145 ns, and with them they lead by 0.42 ns at 4 MHz (tt). The capacitors therefore give gm1's input a fixed lead of about 0.4 ns rather than a neutral divider. The lead that tracks the loop delay comes with the sizer (R23, R28). The z balance is +10, +40 and +233 nA at controls of 0, 1 and 2 V.
      - ``doc/loop_divider.py`` with ``tests/test_loop_divider.py``, and ``doc/loop_balance.py``.
+
+Review of the first cut's notes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The first cut's notes gave start-up and mismatch as unmeasured and phase by hand calculation alone, though the extracted cell fails those rows, and stated the amplitude without excluding mismatch.
+     - medium
+     - Reworded.
+     - Reading ``doc/first-cut.md`` and ``signoff/pending``.

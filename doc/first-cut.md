@@ -77,7 +77,7 @@ Combined with their signs, the four steps are:
 |---|---|---|---|---|
 | fast, 4 MHz (deg) | 87.69 | 93.91 | 89.57 | 88.83 |
 
-The worst step is 3.9 degrees from 90 before mismatch, so by the hand calculation the first cut misses the phase row at the fast corner. The node 2 loss is the largest term after k. R_vx must rise to tens of megaohms (longer x+ cascodes and loads) before the row can be met, and mismatch is not estimated yet. A schematic transient at tt with itune = 2.5 uA (5.6 MHz), with the fundamental of each output taken over its last whole cycles, gave steps of 89.7, 92.9, 90.3 and 87.2 degrees.
+The worst step is 3.9 degrees from 90 before mismatch. The node 2 loss is the largest term after k. R_vx must rise to tens of megaohms (longer x+ cascodes and loads) before the row can be met. The budget leaves out the lag of the copy zc behind z: it counts zc's delay as gm1's, 0.00 degrees, yet zc lags z by a few degrees, which moves the vo3-vo4 and vo4-vo1 steps. A schematic transient at tt with itune = 2.5 uA (5.6 MHz), with the fundamental of each output taken over its last whole cycles, gave steps of 89.7, 92.9, 90.3 and 87.2 degrees. After extraction the first cut fails both phase rows, at every corner and over the 30 mismatch samples, worst on the vo4-vo1 step, which extraction takes out of the row.
 
 ### Supply current
 
@@ -190,11 +190,11 @@ The channels order their tracks so that the node 2 nets (vo2, bm, ta, tb) and th
 
 | Item | State |
 |---|---|
-| Amplitude | set by the gm1 tail, 0.4 to 0.6 V peak on Vo2 |
-| Phase | 3.9 degrees worst in the hand calculation at the fast corner, before mismatch |
+| Amplitude | set by the gm1 tail, 0.42 to 0.62 V peak on Vo2 after extraction at both ends of the range, at every corner without mismatch (doc/predictor.md, accuracy) |
+| Phase | fails both phase rows after extraction (phase budget) |
 | Loop delays | gm2 phase of 0.4 to 0.9 ns, against 50 ps planned |
 | f0 at the top | 7.22 MHz after extraction at the slow corner and 85 C, itune = 12 uA |
-| Start-up | no enable kick, t90 not measured |
-| Mismatch | not simulated |
+| Start-up | fails at every corner, because the references settle for longer than 5 us after enable, and again on return from power-down: the vcm0 OTA's output slews on its 2 uA tail into its compensation capacitor and the three follower gate filters, and node 2 sits at a rail until vcm1 has settled; no enable kick |
+| Mismatch | fails the f0_high and phase rows and puts Vo2 outside the span above: gm1's DC balance rests on currents as large as its signal (gm1), so mismatch moves node 2's mean level, and f0 and the amplitude with it |
 | Mirrors | nb and pb are not common-centroid |
 | Area | 48,742 um2 against the 40,000 um2 stretch row |
